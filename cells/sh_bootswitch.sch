@@ -136,40 +136,3 @@ C {devices/lab_pin.sym} 720 930 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 900 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {wider for a firm CLKD low} 680 945 0 0 0.16 0.16 {}
 T {CLKD lags CLKB by about 70 ps, so MBB lets go of BB once GATE is up and grounds it once GATE is down} 100 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1150 0 0 {name=W1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 100 1120 0 1 {name=l76 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 100 1180 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 1150 0 0 {name=W2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 250 1120 0 1 {name=l78 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 250 1180 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1150 0 0 {name=W3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 400 1120 0 1 {name=l80 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 400 1180 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 1150 0 0 {name=W4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 550 1120 0 1 {name=l82 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 550 1180 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 1150 0 0 {name=W5 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 700 1120 0 1 {name=l84 sig_type=std_logic lab=BT}
-C {devices/lab_pin.sym} 700 1180 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 850 1150 0 0 {name=W6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 850 1120 0 1 {name=l86 sig_type=std_logic lab=BB}
-C {devices/lab_pin.sym} 850 1180 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 1150 0 0 {name=W7 model=cparasitic C=1.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 1120 0 1 {name=l88 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 1000 1180 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1150 1150 0 0 {name=W8 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1150 1120 0 1 {name=l90 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 1150 1180 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 1350 0 0 {name=W9 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 100 1320 0 1 {name=l92 sig_type=std_logic lab=CLKB}
-C {devices/lab_pin.sym} 100 1380 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 1350 0 0 {name=W10 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 250 1320 0 1 {name=l94 sig_type=std_logic lab=CLKX}
-C {devices/lab_pin.sym} 250 1380 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1350 0 0 {name=W11 model=cparasitic C=1.5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 1320 0 1 {name=l96 sig_type=std_logic lab=CLKD}
-C {devices/lab_pin.sym} 400 1380 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 1350 0 0 {name=W12 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 550 1320 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 550 1380 0 1 {name=l99 sig_type=std_logic lab=VSS}
-T {estimated wire loads: a few fF each from the expected route length in a 30 x 25 um cell} 100 1080 0 0 0.2 0.2 {}

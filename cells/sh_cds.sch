@@ -10,13 +10,14 @@ C {devices/iopin.sym} -300 -420 0 0 {name=p3 lab=ST}
 C {devices/iopin.sym} -300 -380 0 0 {name=p4 lab=SB}
 C {devices/iopin.sym} -300 -340 0 0 {name=p5 lab=GP}
 C {devices/iopin.sym} -300 -300 0 0 {name=p6 lab=GN}
-C {devices/iopin.sym} -300 -260 0 0 {name=p7 lab=SHB}
-C {devices/iopin.sym} -300 -220 0 0 {name=p8 lab=CLRB}
-C {devices/iopin.sym} -300 -180 0 0 {name=p9 lab=VCMC}
-C {devices/iopin.sym} -300 -140 0 0 {name=p10 lab=VDD}
-C {devices/iopin.sym} -300 -100 0 0 {name=p11 lab=VSS}
-T {SHB and CLRB are active low and come from kit inverters in the channel: SHB low shares, CLRB low clears to VCMC.} -300 -620 0 0 0.25 0.25 {}
-T {With both low, C_R and C_S are emptied into VCMC. Off switches have their gates at VDD.} -300 -590 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -300 -260 0 0 {name=p7 lab=SHRB}
+C {devices/iopin.sym} -300 -240 0 0 {name=p8 lab=SHSB}
+C {devices/iopin.sym} -300 -220 0 0 {name=p9 lab=CLRB}
+C {devices/iopin.sym} -300 -180 0 0 {name=p10 lab=VCMC}
+C {devices/iopin.sym} -300 -140 0 0 {name=p11 lab=VDD}
+C {devices/iopin.sym} -300 -100 0 0 {name=p12 lab=VSS}
+T {SHRB, SHSB and CLRB are active low and come from kit inverters in the channel: SHRB low shares C_R, SHSB low shares C_S, CLRB low clears to VCMC.} -300 -620 0 0 0.25 0.25 {}
+T {With a share line and CLRB low, that capacitor is emptied into VCMC. Off switches have their gates at VDD.} -300 -590 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -500 0 0 {name=XCD1 model=cap_cmim w=5.75u l=5.75u m=1 spiceprefix=X
 format="@name @pinlist @model w=@w l=@l m=@m"}
 C {devices/lab_pin.sym} 1200 -530 0 1 {name=l12 sig_type=std_logic lab=VSS}
@@ -128,28 +129,28 @@ T {share cap C_SH 50 fF} 1380 445 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MSHS l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.7e-13 ad=5.7e-13 ps=7.16e-06 pd=3.76e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l64 sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l65 sig_type=std_logic lab=SHB}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l65 sig_type=std_logic lab=SHSB}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l66 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l67 sig_type=std_logic lab=VDD}
 T {R_on 1.8 kOhm at ss_cold, share tau under 1 ns} 80 45 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MSHR l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.7e-13 ad=5.7e-13 ps=7.16e-06 pd=3.76e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l68 sig_type=std_logic lab=RB}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l69 sig_type=std_logic lab=SHB}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l69 sig_type=std_logic lab=SHRB}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l70 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l71 sig_type=std_logic lab=VDD}
 T {as MSHS} 380 45 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 250 0 0 {name=MSHSB l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.7e-13 ad=5.7e-13 ps=7.16e-06 pd=3.76e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 120 220 0 1 {name=l72 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 80 250 0 0 {name=l73 sig_type=std_logic lab=SHB}
+C {devices/lab_pin.sym} 80 250 0 0 {name=l73 sig_type=std_logic lab=SHSB}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l74 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l75 sig_type=std_logic lab=VDD}
 T {as MSHS} 80 295 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MSHRT l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.7e-13 ad=5.7e-13 ps=7.16e-06 pd=3.76e-06
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l76 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 380 250 0 0 {name=l77 sig_type=std_logic lab=SHB}
+C {devices/lab_pin.sym} 380 250 0 0 {name=l77 sig_type=std_logic lab=SHRB}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l78 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l79 sig_type=std_logic lab=VDD}
 T {as MSHS} 380 295 0 0 0.16 0.16 {}
@@ -168,34 +169,3 @@ C {devices/lab_pin.sym} 680 250 0 0 {name=l85 sig_type=std_logic lab=CLRB}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l86 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l87 sig_type=std_logic lab=VDD}
 T {as MCLP} 680 295 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=W1 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 100 570 0 1 {name=l88 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 100 630 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 600 0 0 {name=W2 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 250 570 0 1 {name=l90 sig_type=std_logic lab=RB}
-C {devices/lab_pin.sym} 250 630 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=W3 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 400 570 0 1 {name=l92 sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} 400 630 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 600 0 0 {name=W4 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 550 570 0 1 {name=l94 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 550 630 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=W5 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 700 570 0 1 {name=l96 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 700 630 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 800 0 0 {name=W6 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 100 770 0 1 {name=l98 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 100 830 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 250 800 0 0 {name=W7 model=cparasitic C=6f spiceprefix=X}
-C {devices/lab_pin.sym} 250 770 0 1 {name=l100 sig_type=std_logic lab=SHB}
-C {devices/lab_pin.sym} 250 830 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=W8 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 400 770 0 1 {name=l102 sig_type=std_logic lab=CLRB}
-C {devices/lab_pin.sym} 400 830 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 550 800 0 0 {name=W9 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 550 770 0 1 {name=l104 sig_type=std_logic lab=VCMC}
-C {devices/lab_pin.sym} 550 830 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 800 0 0 {name=W10 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 700 770 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 700 830 0 1 {name=l107 sig_type=std_logic lab=VSS}
-T {estimated wire loads from the routes around a 40 x 30 um capacitor array} 100 560 0 0 0.2 0.2 {}

@@ -15,7 +15,8 @@ xdsrt srt_d SRT VDD VSS sg13g2_buf_4
 xdsrb srb_d SRB VDD VSS sg13g2_buf_4
 xdsst sst_d SST VDD VSS sg13g2_buf_4
 xdssb ssb_d SSB VDD VSS sg13g2_buf_4
-xdsh sh_b SH VDD VSS sg13g2_inv_4
+xdshr shr_b SH VDD VSS sg13g2_inv_2
+xdshs shs_b SH VDD VSS sg13g2_inv_2
 xdclr clr_b CLR VDD VSS sg13g2_inv_4
 
 * bias
@@ -32,8 +33,9 @@ xsrb colb rb srb_d VDD VSS sh_bootswitch
 xsst cola st sst_d VDD VSS sh_bootswitch
 xssb colb sb ssb_d VDD VSS sh_bootswitch
 
-* share network and follower; the follower sinks mirror the reference diode on IBIAS
-xcds rt rb st sb gp gn sh_b clr_b VCMC VDD VSS sh_cds
+* share network and follower; C_R and C_S have their own share lines, driven together here
+* the follower sinks mirror the reference diode on IBIAS
+xcds rt rb st sb gp gn shr_b shs_b clr_b VCMC VDD VSS sh_cds
 xsf gp gn OUTP OUTN IBIAS VSS VDD sh_follower
 
 .ends sh_channel

@@ -47,7 +47,7 @@ xsrt cola rt ck_srt vdd 0 sh_bootswitch
 xsrb colb rb ck_srb vdd 0 sh_bootswitch
 xsst cola st ck_sst vdd 0 sh_bootswitch
 xssb colb sb ck_ssb vdd 0 sh_bootswitch
-xcds rt rb st sb gp gn shb clrb vcmc vdd 0 sh_cds
+xcds rt rb st sb gp gn shb shb clrb vcmc vdd 0 sh_cds
 xbias vbn 0 bench_vbn
 xfol gp gn outp outn vbn 0 vdd sh_follower
 cloadp outp 0 1p

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RUN = ROOT / "build/signoff/shutterhold.sim.decay/spec/decay/tt"
 WORK = ROOT / "build/plots"
 SIGNALS = ["v(pda)", "v(pdb)", "v(xch.cola)", "v(xch.colb)", "v(xch.gp)", "v(xch.gn)", "v(outp)", "v(outn)",
-           "v(xch.rst_d)", "v(xch.clamp_d)", "v(xch.ssb_d)", "v(xch.sh_b)"]
+           "v(xch.rst_d)", "v(xch.clamp_d)", "v(xch.ssb_d)", "v(xch.shs_b)"]
 FRAME_START = 1632.55e-9
 
 
@@ -30,7 +30,7 @@ def simulate():
     shutil.rmtree(WORK, ignore_errors=True)
     shutil.copytree(RUN, WORK, symlinks=True)
     deck = (WORK / "run.sp").read_text()
-    deck = deck.replace(".save v(outp)", ".save v(xch.clamp_d) v(xch.sh_b) v(outp)")
+    deck = deck.replace(".save v(outp)", ".save v(xch.clamp_d) v(xch.shs_b) v(outp)")
     deck = deck.replace("\n.end\n", f"\n.control\nrun\nwrdata frame.txt {' '.join(SIGNALS)}\n.endc\n.end\n")
     (WORK / "run.sp").write_text(deck)
     init = ROOT / "build/signoff/shutterhold.sim.decay/spice"
@@ -51,7 +51,7 @@ def plot():
         (axes[0], ["v(pda)", "v(pdb)"], "diodes (V)"),
         (axes[1], ["v(xch.cola)", "v(xch.colb)"], "OTA outputs (V)"),
         (axes[2], ["v(xch.gp)", "v(xch.gn)", "v(outp)", "v(outn)"], "share nodes, outputs (V)"),
-        (axes[3], ["v(xch.rst_d)", "v(xch.clamp_d)", "v(xch.ssb_d)", "v(xch.sh_b)"], "controls (V)"),
+        (axes[3], ["v(xch.rst_d)", "v(xch.clamp_d)", "v(xch.ssb_d)", "v(xch.shs_b)"], "controls (V)"),
     ):
         for name in names:
             axis.plot(t, [trace[name][i] for i in keep], label=name[2:-1].replace("xch.", ""), linewidth=1)
