@@ -236,57 +236,21 @@ let z11 = {$rst_in}.vd_in
 let z21 = {$rst_in}.vd_col
 let z12 = {$rst_col}.vd_in
 let z22 = {$rst_col}.vd_col
-let loop = z12*(z12 - z21)/(z11*z22 - z12*z12)
-let mag = db(loop)
-let deg = 180/pi*cph(loop)
-let ota_rst_peak_db = vecmax(mag)
-let ota_rst_pm = 180
-let ota_rst_fu_mhz = 0
-if ota_rst_peak_db > 0
-  meas ac ota_rst_fu when mag=0 fall=1
-  meas ac ota_rst_ph_last find deg when mag=0 fall=last
-  meas ac ota_rst_ph_first find deg when mag=0 fall=1
-  let ota_rst_pm = 180 + min(ota_rst_ph_first, ota_rst_ph_last)
-  let ota_rst_fu_mhz = 1e-6*ota_rst_fu
-end
+benches/lib/loop_margin ota_rst
 
 * reset loop, diodes to columns through the pixel pair
 let z11 = {$rst_pd}.vd_pd
 let z21 = {$rst_pd}.vd_col
 let z12 = {$rst_col}.vd_pd
 let z22 = {$rst_col}.vd_col
-let loop = z12*(z12 - z21)/(z11*z22 - z12*z12)
-let mag = db(loop)
-let deg = 180/pi*cph(loop)
-let reset_peak_db = vecmax(mag)
-let reset_pm = 180
-let reset_fu_mhz = 0
-if reset_peak_db > 0
-  meas ac reset_fu when mag=0 fall=1
-  meas ac reset_ph_last find deg when mag=0 fall=last
-  meas ac reset_ph_first find deg when mag=0 fall=1
-  let reset_pm = 180 + min(reset_ph_first, reset_ph_last)
-  let reset_fu_mhz = 1e-6*reset_fu
-end
+benches/lib/loop_margin reset
 
 * common-mode loop, CMC to columns
 let z11 = {$rst_cmc}.v_cmc
 let z21 = {$rst_cmc}.vs_col
 let z12 = {$rst_cm}.v_cmc
 let z22 = {$rst_cm}.vs_col
-let loop = z12*(z12 - z21)/(z11*z22 - z12*z12)
-let mag = db(loop)
-let deg = 180/pi*cph(loop)
-let cm_rst_peak_db = vecmax(mag)
-let cm_rst_pm = 180
-let cm_rst_fu_mhz = 0
-if cm_rst_peak_db > 0
-  meas ac cm_rst_fu when mag=0 fall=1
-  meas ac cm_rst_ph_last find deg when mag=0 fall=last
-  meas ac cm_rst_ph_first find deg when mag=0 fall=1
-  let cm_rst_pm = 180 + min(cm_rst_ph_first, cm_rst_ph_last)
-  let cm_rst_fu_mhz = 1e-6*cm_rst_fu
-end
+benches/lib/loop_margin cm_rst
 
 * integrate state: RST low, SS closed on C_S, C_R holding the reset sample
 alter erst gain=0
@@ -363,38 +327,14 @@ let z11 = {$int_in}.vd_in
 let z21 = {$int_in}.vd_col
 let z12 = {$int_col}.vd_in
 let z22 = {$int_col}.vd_col
-let loop = z12*(z12 - z21)/(z11*z22 - z12*z12)
-let mag = db(loop)
-let deg = 180/pi*cph(loop)
-let ota_int_peak_db = vecmax(mag)
-let ota_int_pm = 180
-let ota_int_fu_mhz = 0
-if ota_int_peak_db > 0
-  meas ac ota_int_fu when mag=0 fall=1
-  meas ac ota_int_ph_last find deg when mag=0 fall=last
-  meas ac ota_int_ph_first find deg when mag=0 fall=1
-  let ota_int_pm = 180 + min(ota_int_ph_first, ota_int_ph_last)
-  let ota_int_fu_mhz = 1e-6*ota_int_fu
-end
+benches/lib/loop_margin ota_int
 
 * common-mode loop, CMC to columns
 let z11 = {$int_cmc}.v_cmc
 let z21 = {$int_cmc}.vs_col
 let z12 = {$int_cm}.v_cmc
 let z22 = {$int_cm}.vs_col
-let loop = z12*(z12 - z21)/(z11*z22 - z12*z12)
-let mag = db(loop)
-let deg = 180/pi*cph(loop)
-let cm_int_peak_db = vecmax(mag)
-let cm_int_pm = 180
-let cm_int_fu_mhz = 0
-if cm_int_peak_db > 0
-  meas ac cm_int_fu when mag=0 fall=1
-  meas ac cm_int_ph_last find deg when mag=0 fall=last
-  meas ac cm_int_ph_first find deg when mag=0 fall=1
-  let cm_int_pm = 180 + min(cm_int_ph_first, cm_int_ph_last)
-  let cm_int_fu_mhz = 1e-6*cm_int_fu
-end
+benches/lib/loop_margin cm_int
 
 * figures
 let ota_int_pm = {$int_cmc}.ota_int_pm
