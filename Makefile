@@ -8,8 +8,10 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 include mk/rtl.mk
 include mk/budget.mk
+include mk/layout.mk
+include mk/crossed.mk
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
