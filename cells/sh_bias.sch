@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 760 -400 0 0 {name=l3G lab=VBPM}
 C {devices/lab_pin.sym} 800 -430 0 1 {name=l3S lab=VDD}
 C {devices/lab_pin.sym} 800 -400 0 1 {name=l3B lab=VDD}
 T {3.75 uA} 740 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MN2 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.9p ad=2.9p ps=10.6u pd=10.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=MN2 l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.8p ad=5.8p ps=20.58u pd=20.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1060 -430 0 1 {name=l4D lab=VBNPIX}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l4G lab=VBNPIX}
@@ -57,15 +57,11 @@ C {devices/lab_pin.sym} 1280 -400 0 0 {name=l5G lab=IBIAS}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l5S lab=VSS}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l5B lab=VSS}
 T {9.5 uA} 1260 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RBPS model=rppd w=0.5u l=14u m=1 b=0 body=VSS spiceprefix=X}
-C {devices/lab_pin.sym} 0 -230 0 1 {name=l6P lab=VDD}
-C {devices/lab_pin.sym} 0 -170 0 1 {name=l6M lab=PBPS}
-T {twice the column source's rppd} -40 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -200 0 0 {name=MP3 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=3.68p ad=2.72p ps=9.84u pd=1.36u
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -200 0 0 {name=MP3 l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=10.08p ad=8.16p ps=18.52u pd=2.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 280 -170 0 1 {name=l7D lab=VBPS}
 C {devices/lab_pin.sym} 240 -200 0 0 {name=l7G lab=VBPS}
-C {devices/lab_pin.sym} 280 -230 0 1 {name=l7S lab=PBPS}
+C {devices/lab_pin.sym} 280 -230 0 1 {name=l7S lab=VDD}
 C {devices/lab_pin.sym} 280 -200 0 1 {name=l7B lab=VDD}
 T {column source replica at half current} 220 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -200 0 0 {name=MN5 l=4u w=12.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.65p ad=2.14p ps=13.8u pd=0.68u
@@ -75,7 +71,7 @@ C {devices/lab_pin.sym} 500 -200 0 0 {name=l8G lab=IBIAS}
 C {devices/lab_pin.sym} 540 -170 0 1 {name=l8S lab=VSS}
 C {devices/lab_pin.sym} 540 -200 0 1 {name=l8B lab=VSS}
 T {10.5 uA} 480 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MP4 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X as=2.52p ad=2.52p ps=5.26u pd=5.26u
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -200 0 0 {name=MP4 l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=10.08p ad=8.16p ps=18.52u pd=2.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 800 -170 0 1 {name=l9D lab=VBP}
 C {devices/lab_pin.sym} 760 -200 0 0 {name=l9G lab=VBP}
@@ -89,10 +85,10 @@ C {devices/lab_pin.sym} 1020 -200 0 0 {name=l10G lab=IBIAS}
 C {devices/lab_pin.sym} 1060 -170 0 1 {name=l10S lab=VSS}
 C {devices/lab_pin.sym} 1060 -200 0 1 {name=l10B lab=VSS}
 T {3 uA} 1000 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=RPC model=rppd w=0.5u l=215u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=RPC model=rppd w=0.5u l=110u m=1 b=0 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l11P lab=VDD}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l11M lab=PC}
-T {0.34 V drop at 3 uA: room for the fold source and, at 1.08 V, for the top cascode} 1260 -150 0 0 0.2 0.2 {}
+T {0.17 V drop at 3 uA: the fold node sits one weak-inversion V_DSAT under VDD, so the column can reach 0.77 V at 1.08 V} 1260 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP5 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9p ad=1.7p ps=11.2u pd=0.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l12D lab=VBPC}
@@ -107,10 +103,10 @@ C {devices/lab_pin.sym} 240 0 0 0 {name=l13G lab=VBPM}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l13S lab=VDD}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l13B lab=VDD}
 T {3 uA} 220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RNC model=rppd w=0.5u l=130u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RNC model=rppd w=0.5u l=90u m=1 b=0 body=VSS spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l14P lab=NC}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l14M lab=VSS}
-T {0.2 V drop at 3 uA, room for the fold sink} 480 50 0 0 0.2 0.2 {}
+T {0.16 V drop: the fold sink keeps its V_DSAT and the column can reach 0.33 V} 480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l15D lab=VBNC}
@@ -125,25 +121,21 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l16G lab=VBPM}
 C {devices/lab_pin.sym} 1060 -30 0 1 {name=l16S lab=VDD}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l16B lab=VDD}
 T {3.75 uA} 1000 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN8 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.9p ad=2.9p ps=10.6u pd=10.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN8 l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.8p ad=5.8p ps=20.58u pd=20.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l17D lab=VBNT}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l17G lab=VBNT}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l17S lab=VSS}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l17B lab=VSS}
 T {one finger of the OTA tail} 1260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RRS model=rppd w=0.5u l=14u m=1 b=0 body=VSS spiceprefix=X}
-C {devices/lab_pin.sym} 0 170 0 1 {name=l18P lab=VDD}
-C {devices/lab_pin.sym} 0 230 0 1 {name=l18M lab=PRS}
-T {column source replica at half current} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MR1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=3.68p ad=2.72p ps=9.84u pd=1.36u
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 200 0 0 {name=MR1 l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=10.08p ad=8.16p ps=18.52u pd=2.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l19D lab=RF}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l19G lab=VBPS}
-C {devices/lab_pin.sym} 280 170 0 1 {name=l19S lab=PRS}
+C {devices/lab_pin.sym} 280 170 0 1 {name=l19S lab=VDD}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l19B lab=VDD}
 T {column source at half current} 220 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=MR2 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X as=2.52p ad=2.52p ps=5.26u pd=5.26u
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 200 0 0 {name=MR2 l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=10.08p ad=8.16p ps=18.52u pd=2.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l20D lab=RF}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l20G lab=VBP}
@@ -157,21 +149,21 @@ C {devices/lab_pin.sym} 760 200 0 0 {name=l21G lab=VCMO}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l21S lab=RT}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l21B lab=VSS}
 T {pixel or OTA input device, gate at the reset level} 740 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MR3 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=9.2p ad=6.8p ps=21.8u pd=1.36u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=MR3 l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1060 170 0 1 {name=l22D lab=RT}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l22G lab=VBNPIX}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l22S lab=VSS}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l22B lab=VSS}
 T {one tail: half of the pixel's and the OTA's} 1000 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=MR8 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9p ad=1.7p ps=11.2u pd=0.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=MR8 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.6p ad=3.4p ps=11.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l23D lab=VBNCM}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l23G lab=VBPC}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=l23S lab=RF}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l23B lab=VDD}
 T {top cascode at half current} 1260 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MR6 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.74p ad=1.74p ps=6.58u pd=6.58u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MR6 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.48p ad=2.04p ps=13.16u pd=0.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l24D lab=VBNCM}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l24G lab=VBNCM}
@@ -206,18 +198,12 @@ C {devices/lab_pin.sym} 520 630 0 1 {name=l32M lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 780 600 0 0 {name=CWCM model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 780 570 0 1 {name=l33P lab=VBNCM}
 C {devices/lab_pin.sym} 780 630 0 1 {name=l33M lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 600 0 0 {name=CWRB model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1040 570 0 1 {name=l34P lab=PBPS}
-C {devices/lab_pin.sym} 1040 630 0 1 {name=l34M lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=CWPC2 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l35P lab=PC}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l35M lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CWNC2 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l36P lab=NC}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l36M lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 260 800 0 0 {name=CWRS model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 260 770 0 1 {name=l37P lab=PRS}
-C {devices/lab_pin.sym} 260 830 0 1 {name=l37M lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 520 800 0 0 {name=CWRF model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l38P lab=RF}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l38M lab=VSS}

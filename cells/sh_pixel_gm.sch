@@ -33,14 +33,14 @@ C {sg13g2_pr/rppd.sym} 520 -400 0 0 {name=RDEG model=rppd w=1u l=30u m=1 b=0 bod
 C {devices/lab_pin.sym} 520 -430 0 1 {name=l2P lab=SA}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=l2M lab=SB}
 T {8 kOhm: gm R/2 near 2, G_m,pix about 110 uS} 480 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -400 0 0 {name=M2A l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=9.2p ad=6.8p ps=21.8u pd=1.36u
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -400 0 0 {name=M2A l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 800 -430 0 1 {name=l3D lab=SA}
 C {devices/lab_pin.sym} 760 -400 0 0 {name=l3G lab=VBN}
 C {devices/lab_pin.sym} 800 -370 0 1 {name=l3S lab=VSS}
 C {devices/lab_pin.sym} 800 -400 0 1 {name=l3B lab=VSS}
-T {tail 15 uA, wide for low V_DSAT} 740 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=M2B l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=9.2p ad=6.8p ps=21.8u pd=1.36u
+T {tail 15 uA; L 4 holds the tail current when the diodes' common mode falls} 740 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -400 0 0 {name=M2B l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1060 -430 0 1 {name=l4D lab=SB}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l4G lab=VBN}

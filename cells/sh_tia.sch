@@ -21,26 +21,18 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p13 lab=VBNT}
 C {devices/iopin.sym} -400 -320 0 0 {name=p14 lab=VBNCM}
 C {devices/iopin.sym} -400 -300 0 0 {name=p15 lab=VDD}
 C {devices/iopin.sym} -400 -280 0 0 {name=p16 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RSA model=rppd w=1u l=14u m=1 b=0 body=VSS spiceprefix=X}
-C {devices/lab_pin.sym} 0 -430 0 1 {name=l0P lab=VDD}
-C {devices/lab_pin.sym} 0 -370 0 1 {name=l0M lab=PSA}
-T {70 mV of degeneration: the fold node sits 0.3 V under VDD} -40 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=RSB model=rppd w=1u l=14u m=1 b=0 body=VSS spiceprefix=X}
-C {devices/lab_pin.sym} 260 -430 0 1 {name=l1P lab=VDD}
-C {devices/lab_pin.sym} 260 -370 0 1 {name=l1M lab=PSB}
-T {as RSA} 220 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -400 0 0 {name=M5A l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6.4p ad=5.44p ps=11.2u pd=2.72u
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -400 0 0 {name=M5A l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=18.24p ad=16.32p ps=20.56u pd=4.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 540 -370 0 1 {name=l2D lab=FA}
 C {devices/lab_pin.sym} 500 -400 0 0 {name=l2G lab=VBPS}
-C {devices/lab_pin.sym} 540 -430 0 1 {name=l2S lab=PSA}
+C {devices/lab_pin.sym} 540 -430 0 1 {name=l2S lab=VDD}
 C {devices/lab_pin.sym} 540 -400 0 1 {name=l2B lab=VDD}
-T {supplies the pixel's DC at the fold node} 480 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 -400 0 0 {name=M5B l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=6.4p ad=5.44p ps=11.2u pd=2.72u
+T {supplies the pixel's DC at the fold node; weak inversion, no degeneration, so 0.17 V of V_SD is enough at 105 C} 480 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -400 0 0 {name=M5B l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=18.24p ad=16.32p ps=20.56u pd=4.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 800 -370 0 1 {name=l3D lab=FB}
 C {devices/lab_pin.sym} 760 -400 0 0 {name=l3G lab=VBPS}
-C {devices/lab_pin.sym} 800 -430 0 1 {name=l3S lab=PSB}
+C {devices/lab_pin.sym} 800 -430 0 1 {name=l3S lab=VDD}
 C {devices/lab_pin.sym} 800 -400 0 1 {name=l3B lab=VDD}
 T {as M5A} 740 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 -400 0 0 {name=CFA model=cap_cmim w=4.2u l=4.2u m=1 spiceprefix=X}
@@ -91,70 +83,70 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RDO model=rppd w=1u l=30u m=1 b=0 body=VSS 
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l12P lab=TA}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l12M lab=TB}
 T {8 kOhm, as the pixel's RDEG} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M8A l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=9.2p ad=6.8p ps=21.8u pd=1.36u
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M8A l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 280 -30 0 1 {name=l13D lab=TA}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l13G lab=VBNT}
 C {devices/lab_pin.sym} 280 30 0 1 {name=l13S lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l13B lab=VSS}
 T {15 uA tail, as the pixel's} 220 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M8B l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=9.2p ad=6.8p ps=21.8u pd=1.36u
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M8B l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l14D lab=TB}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l14G lab=VBNT}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l14S lab=VSS}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l14B lab=VSS}
 T {as M8A} 480 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M9A l=2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=5.04p ad=4.08p ps=10.5u pd=2.04u
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M9A l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=18.24p ad=16.32p ps=20.56u pd=4.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l15D lab=FA}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l15G lab=VBP}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l15S lab=VDD}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l15B lab=VDD}
-T {fold source 21 uA: OTA tail plus 6 uA of fold} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M9B l=2u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=5.04p ad=4.08p ps=10.5u pd=2.04u
+T {fold source 19 uA: OTA tail plus the fold; wide for weak inversion at 105 C} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M9B l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=18.24p ad=16.32p ps=20.56u pd=4.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l16D lab=FB}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l16G lab=VBP}
 C {devices/lab_pin.sym} 1060 -30 0 1 {name=l16S lab=VDD}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l16B lab=VDD}
 T {as M9A} 1000 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M10A l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M10A l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8p ad=6.8p ps=13.2u pd=2.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l17D lab=COLA}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l17G lab=VBPC}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l17S lab=FA}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l17B lab=VDD}
-T {top cascode, low V_DSAT for swing} 1260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M10B l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u
+T {top cascode, wide for 0.14 V of V_DSAT at 105 C} 1260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M10B l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8p ad=6.8p ps=13.2u pd=2.72u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l18D lab=COLB}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l18G lab=VBPC}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l18S lab=FB}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l18B lab=VDD}
 T {as M10A} -40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M11A l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.32p ad=1.36p ps=9.16u pd=0.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M11A l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=3.68p ad=2.72p ps=9.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 280 170 0 1 {name=l19D lab=COLA}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l19G lab=VBNC}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l19S lab=NA}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l19B lab=VSS}
 T {bottom cascode} 220 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M11B l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.32p ad=1.36p ps=9.16u pd=0.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M11B l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=3.68p ad=2.72p ps=9.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 540 170 0 1 {name=l20D lab=COLB}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l20G lab=VBNC}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l20S lab=NB}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l20B lab=VSS}
 T {as M11A} 480 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M12A l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.48p ad=2.04p ps=13.2u pd=0.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=M12A l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.52p ad=4.08p ps=13.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l21D lab=NA}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l21G lab=CMC}
 C {devices/lab_pin.sym} 800 230 0 1 {name=l21S lab=VSS}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l21B lab=VSS}
-T {fold sink 6 uA, set by the CMFB} 740 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M12B l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.48p ad=2.04p ps=13.2u pd=0.68u
+T {fold sink 6 to 11 uA over the corners, set by the CMFB; L 1 keeps the CMC node light} 740 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 200 0 0 {name=M12B l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.52p ad=4.08p ps=13.84u pd=1.36u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1060 170 0 1 {name=l22D lab=NB}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l22G lab=CMC}
@@ -266,12 +258,6 @@ C {devices/lab_pin.sym} 520 1030 0 1 {name=l44M lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 780 1000 0 0 {name=CWTB model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 780 970 0 1 {name=l45P lab=TB}
 C {devices/lab_pin.sym} 780 1030 0 1 {name=l45M lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 1000 0 0 {name=CWPA model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1040 970 0 1 {name=l46P lab=PSA}
-C {devices/lab_pin.sym} 1040 1030 0 1 {name=l46M lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 1000 0 0 {name=CWPB model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1300 970 0 1 {name=l47P lab=PSB}
-C {devices/lab_pin.sym} 1300 1030 0 1 {name=l47M lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWQ1 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1170 0 1 {name=l48P lab=QA1}
 C {devices/lab_pin.sym} 0 1230 0 1 {name=l48M lab=VSS}
