@@ -20,8 +20,12 @@ FULL_SCALE = 0.150
 GATED_FRAMES = (2, 3, 4)
 
 
+# the gates release 8 to 63 clocks after the laser; a release further off belongs to another frame
+RELEASE_WINDOW = 320e-9
+
+
 def gated_charge(i_fl, tau, t0, t_rel, t_smp):
-    if t_smp <= t_rel or t_rel < t0:
+    if t_smp <= t_rel or t_rel < t0 or t_rel - t0 > RELEASE_WINDOW:
         raise figures.MissingFigure(f"release at {t_rel:.4g} s and sample at {t_smp:.4g} s do not follow the shot at {t0:.4g} s")
     return i_fl * tau * (math.exp(-(t_rel - t0) / tau) - math.exp(-(t_smp - t0) / tau))
 

@@ -1,8 +1,9 @@
-"""Nonlinearity of the held output over nine charge packets, in percent of the 150 mV full scale.
+"""Nonlinearity of the held output over ten charge packets, in percent of the 150 mV full scale.
 
 The outputs are fitted with a straight line (least squares, with offset) against the packet charge, and
-the largest residual is the figure. The pixel's headroom during the full-scale frames is reported as the
-least V_DS of the tails and of M1, with the tails' V_DSAT taken as 4 kT/q (weak inversion).
+the largest residual is the figure. The pixel's headroom during the two full-scale frames is reported as
+the least V_DS of the tails and of M1, with the tails' V_DSAT taken as 4 kT/q (weak inversion), and the
+column's reach as its highest and lowest node.
 """
 
 import argparse
@@ -13,7 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import figures  # noqa: E402
 
 FULL_SCALE = 0.150
-FRAMES = range(9)
+FRAMES = range(10)
 BOLTZMANN_OVER_Q = 8.617333262e-5
 
 
@@ -36,12 +37,16 @@ def nonlinearity(values, temp_c=27.0):
         "gain_mv_per_fc": slope * 1e3 * 1e-15,
         "span_mv": 1e3 * (max(outputs) - min(outputs)),
     }
-    tails = figures.need(values, "sa_min_f0", "sb_min_f0", "sa_min_f8", "sb_min_f8")
-    pair = figures.need(values, "m1a_vds_min_f0", "m1b_vds_min_f0", "m1a_vds_min_f8", "m1b_vds_min_f8")
+    tails = figures.need(values, "sa_min_f1", "sb_min_f1", "sa_min_f9", "sb_min_f9")
+    pair = figures.need(values, "m1a_vds_min_f1", "m1b_vds_min_f1", "m1a_vds_min_f9", "m1b_vds_min_f9")
+    high = figures.need(values, "cola_max_f1", "colb_max_f1", "cola_max_f9", "colb_max_f9")
+    low = figures.need(values, "cola_min_f1", "colb_min_f1", "cola_min_f9", "colb_min_f9")
     vdsat = 4 * BOLTZMANN_OVER_Q * (temp_c + 273.15)
     result["tail_vds_min_mv"] = 1e3 * min(tails)
     result["tail_margin_mv"] = 1e3 * (min(tails) - vdsat)
     result["m1_vds_min_mv"] = 1e3 * min(pair)
+    result["col_max_v"] = max(high)
+    result["col_min_v"] = min(low)
     return result
 
 

@@ -2,6 +2,7 @@
 
 The final value is the mean of the last 5 ns of the record. A band's settling time is the last instant
 at which the output lies outside final +- band, where the band is 0.1% (and 0.01%) of the 150 mV step.
+The held step must be 150 mV of either sign within 2%; a record with another step is not this row's case.
 """
 
 import argparse
@@ -12,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import figures  # noqa: E402
 
 STEP = 0.150
+STEP_TOLERANCE = 0.02
 
 
 def read_table(path):
@@ -46,6 +48,8 @@ def settling(rows, vdd):
     end = rows[-1][0]
     tail = [v for t, _, v in rows if t >= end - 5e-9]
     final = sum(tail) / len(tail)
+    if abs(abs(final) - STEP) > STEP_TOLERANCE * STEP:
+        raise figures.MissingFigure(f"the held step is {1e3 * final:.2f} mV, more than 2% off 150 mV")
     result = {"step_mv": 1e3 * final}
     for name, fraction in (("t01_ns", 1e-3), ("t001_ns", 1e-4)):
         band = fraction * STEP

@@ -22,7 +22,8 @@ module sh_sequencer (
 );
 
   localparam int unsigned MIN_DELAY  = 8;
-  localparam int unsigned MIN_LENGTH = 4;
+  // the column settles to 0.1% of a full-scale step 71 clocks after release at ss, 1.08 V, 105 C
+  localparam int unsigned MIN_LENGTH = 76;
   localparam int unsigned LASER_K    = 35;
   localparam int unsigned LAST_CM_K  = 25;
   localparam int unsigned TAIL       = 22;

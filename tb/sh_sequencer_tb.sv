@@ -30,7 +30,7 @@ module sh_sequencer_tb;
   bit ref_cleared = 1'b1;
   int ref_k = 0;
   int ref_delay = 8;
-  int ref_length = 4;
+  int ref_length = 76;
   int ref_phase = 3;
   int ref_frames = 0;
 
@@ -57,7 +57,7 @@ module sh_sequencer_tb;
         ref_cleared = 1'b0;
         ref_k       = 0;
         ref_delay   = (gate_delay < 8) ? 8 : gate_delay;
-        ref_length  = (int_len < 4) ? 4 : int_len;
+        ref_length  = (int_len < 76) ? 76 : int_len;
         ref_frames  = ref_frames + 1;
       end
     end

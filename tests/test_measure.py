@@ -48,6 +48,12 @@ def test_release_before_the_shot_is_refused():
         decay.gated_charge(45e-6, 10e-9, 100e-9, 50e-9, 300e-9)
 
 
+def test_release_of_another_frame_is_refused():
+    # a frame that never started: its release measure finds the next frame's, 750 ns on
+    with pytest.raises(figures.MissingFigure):
+        decay.gated_charge(46e-6, 10e-9, 3.4086e-6, 4.1678e-6, 4.5478e-6)
+
+
 def test_sign_of_the_gain_follows_the_outputs():
     values = figures.read((CASES / "exact.log").read_text())
     flipped = {name: (2 * values["out_f1"] - value if name.startswith("out_f") and name != "out_f1" else value) for name, value in values.items()}
@@ -87,10 +93,10 @@ def test_straight_line_has_no_nonlinearity():
 
 
 def test_one_bowed_point_gives_the_worked_residual():
-    # a bump b on one of nine points: the fitted offset moves by b/9 (the middle point leaves the slope),
-    # so the largest residual is 8b/9
+    # a bump b at x = 0 on ten points (x in units of q_fs: 1, then -1 to 1 in quarters): the fit takes
+    # b/n + b mean(x)^2/Sxx of it, so the residual there is b (1 - 1/10 - 0.1^2/4.65)
     result = linearity.nonlinearity(read_linearity("bowed.log"))
-    assert result["inl_pct"] == pytest.approx(100 * (8 / 9) * 0.3e-3 / 0.150, rel=1e-6)
+    assert result["inl_pct"] == pytest.approx(100 * (1 - 0.1 - 0.01 / 4.65) * 0.3e-3 / 0.150, rel=1e-6)
 
 
 def test_headroom_uses_the_least_voltage_and_the_weak_inversion_saturation():
@@ -98,6 +104,8 @@ def test_headroom_uses_the_least_voltage_and_the_weak_inversion_saturation():
     assert result["tail_vds_min_mv"] == pytest.approx(150.0)
     assert result["tail_margin_mv"] == pytest.approx(150.0 - 4e3 * 8.617333262e-5 * 300.15, rel=1e-6)
     assert result["m1_vds_min_mv"] == pytest.approx(200.0)
+    assert result["col_max_v"] == pytest.approx(0.760)
+    assert result["col_min_v"] == pytest.approx(0.340)
 
 
 def test_linearity_fails_on_a_missing_half():
@@ -115,6 +123,16 @@ def test_exponential_settles_at_its_worked_times():
     assert result["t01_ns"] == pytest.approx(3 * math.log(1000), abs=0.15)
     assert result["t001_ns"] == pytest.approx(3 * math.log(10000), abs=0.15)
     assert result["step_mv"] == pytest.approx(150.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("scale, fails", [(0.985, False), (-1.0, False), (0.97, True), (1.03, True), (0.5, True)])
+def test_step_must_be_150_mv_within_two_percent(scale, fails):
+    rows = [(t, sh, scale * v) for t, sh, v in settle.read_table(str(SETTLE / "exponential.txt"))]
+    if fails:
+        with pytest.raises(figures.MissingFigure, match="2%"):
+            settle.settling(rows, 1.2)
+    else:
+        assert settle.settling(rows, 1.2)["step_mv"] == pytest.approx(150.0 * scale, rel=1e-6)
 
 
 def test_settling_needs_the_sh_edge():
