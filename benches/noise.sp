@@ -111,6 +111,44 @@ set num_threads=1
 * more than 85% of the noise power, and ends at 10 GHz, above every switch pole. Both samples are
 * counted in full from 100 kHz up, which errs high.
 
+* each diode node totals c_node: the pixel's input capacitance, Miller term included, is measured
+* in the integrate state and the junction capacitors take the rest
+alter @erst[gain]=0
+alter @esrt[gain]=0
+alter @esrb[gain]=0
+alter @esst[gain]=1
+alter @essb[gain]=1
+alter rhsrt 1e9
+alter rhsrb 1e9
+alter rhst 1e9
+alter rhsb 1e9
+alter rhsst 1
+alter rhssb 1
+alter rhpda 1
+alter rhpdb 1
+alter rhrt 1
+alter rhrb 1
+op
+let c_want = v(cpdmon)
+set c_want = "$&c_want"
+alter @ipd[acmag]=1
+ac lin 1 200k 200k
+let c_j = $c_want + @c.xpdj.cja[capacitance] - real(imag(1/v(pda))/(2*pi*frequency))
+alter @ipd[acmag]=0
+alter @c.xpdj.cja[capacitance] = $&c_j
+alter @c.xpdj.cjb[capacitance] = $&c_j
+alter @erst[gain]=1
+alter @esrt[gain]=1
+alter @esrb[gain]=1
+alter @esst[gain]=0
+alter @essb[gain]=0
+alter rhsst 1e9
+alter rhssb 1e9
+alter rhpda 1e9
+alter rhpdb 1e9
+alter rhrt 1e9
+alter rhrb 1e9
+
 * reset: RST high, SR closed, SS open, CLR on, SH off
 alter rhsrt 1
 alter rhsrb 1
@@ -118,7 +156,8 @@ alter rhst 1
 alter rhsb 1
 op
 let col_cm_reset_mv = 1e3*(0.5*(v(xch.cola) + v(xch.colb)) - v(vcmo))
-print col_cm_reset_mv
+let boost_reset = min(v(xch.xsrt.gate) - v(xch.cola), v(xch.xsrb.gate) - v(xch.colb))/v(vdd)
+print col_cm_reset_mv boost_reset
 noise v(xch.rt,xch.rb) ipd dec 20 100k 10g 1
 print all > noise_reset.txt
 
@@ -140,6 +179,8 @@ alter rhrt 1
 alter rhrb 1
 op
 let col_cm_integrate_mv = 1e3*(0.5*(v(xch.cola) + v(xch.colb)) - v(vcmo))
+let boost_integrate = min(v(xch.xsst.gate) - v(xch.cola), v(xch.xssb.gate) - v(xch.colb))/v(vdd)
+print boost_integrate
 let temp = v(tmon)
 let c_pd = v(cpdmon)
 let c_load = @cloadp[capacitance]
@@ -149,20 +190,22 @@ let gm_ota = @n.xch.xtia.xm7a.nsg13_lv_nmos[gm]
 let gm_fold_n = @n.xch.xtia.xm12a.nsg13_lv_nmos[gm]
 let gm_fold_p = @n.xch.xtia.xm9a.nsg13_lv_pmos[gm]
 let gm_src = @n.xch.xtia.xm5a.nsg13_lv_pmos[gm]
-let r_src = (v(vdd) - v(xch.xtia.psa))/abs(@n.xch.xtia.xm5a.nsg13_lv_pmos[ids])
 let gm_cmfb = 0
 let gm_sf = @n.xch.xsf.xmfp.nsg13_lv_nmos[gm]
 let v_pd = v(pda)
 print col_cm_integrate_mv temp c_pd c_load v_pd
-print gm_pix gm_tail gm_ota gm_fold_n gm_fold_p gm_src r_src gm_cmfb gm_sf
+print gm_pix gm_tail gm_ota gm_fold_n gm_fold_p gm_src gm_cmfb gm_sf
 
-* gain to the C_S plates and input capacitance, from the current into PDA; PDB floats and follows
+* gain to the C_S plates per charge into PDA, which refers the noise, and per volt of PDA - PDB for
+* the budget's hand formulas; PDB floats and follows
 alter @ipd[acmag]=1
 ac lin 1 200k 200k
+let col_mv_per_fc = real(1e-12*mag(v(xch.st) - v(xch.sb))*2*pi*frequency)
 let a_col = real(mag(v(xch.st) - v(xch.sb))/mag(v(pda) - v(pdb)))
 let pdb_follow = real(v(pdb)/v(pda))
-let c_in_ff = real(1e15*imag(1/v(pda))/(2*pi*frequency)) - 1e15*@c.xpdj.cja[capacitance]
-print a_col pdb_follow c_in_ff
+let c_node_ff = real(1e15*imag(1/v(pda))/(2*pi*frequency))
+let c_in_ff = c_node_ff - 1e15*@c.xpdj.cja[capacitance]
+print col_mv_per_fc a_col pdb_follow c_node_ff c_in_ff
 alter @ipd[acmag]=0
 
 noise v(xch.st,xch.sb) ipd dec 20 100k 10g 1

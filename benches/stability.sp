@@ -119,7 +119,7 @@ ipkb pdb 0 pwl(0 0 5n 0 5.05n 2.5u 5.4n 2.5u 5.45n 0)
 
 .control
 set num_threads=1
-save xch.cola xch.colb xch.xtia.inp xch.xtia.inn xch.xtia.cmc pda pdb
+save xch.cola xch.colb xch.xtia.inp xch.xtia.inn xch.xtia.cmc pda pdb vdd xch.xsrt.gate xch.xsrb.gate xch.xsst.gate xch.xssb.gate
 
 * reset state before the reset sample: RST high, SR closed on C_R, C_S cleared
 alter erst gain=1
@@ -147,6 +147,7 @@ alter rsw12 = 1
 op
 let col_cm_rst_v = 0.5*(v(xch.cola) + v(xch.colb))
 let pd_rst_v = 0.5*(v(pda) + v(pdb))
+let boost_rst = min(v(xch.xsrt.gate) - v(xch.cola), v(xch.xsrb.gate) - v(xch.colb))/v(vdd)
 set rst_op = $curplot
 
 * reset loop settling after the packet: tau_L is the time to fall for good below e^-9 of the peak,
@@ -270,6 +271,7 @@ alter rsw9 = 1
 alter rsw10 = 1
 op
 let col_cm_int_v = 0.5*(v(xch.cola) + v(xch.colb))
+let boost_int = min(v(xch.xsst.gate) - v(xch.cola), v(xch.xssb.gate) - v(xch.colb))/v(vdd)
 set int_op = $curplot
 
 * differential current into the columns
@@ -359,6 +361,17 @@ let tau_l_settled = {$settle}.tau_l_settled
 let ota_pm_deg = min(ota_int_pm, ota_rst_pm)
 let cm_pm_deg = min(cm_int_pm, cm_rst_pm)
 let reset_pm_deg = reset_pm
+
+* a closed sampler's gate sits about 0.9 vdd above its input. Below 0.6 vdd a helper found no node
+* (extraction renames unlabelled nets) and the frozen state is not the frame's, so every margin is void.
+let sampler_boost = min({$rst_op}.boost_rst, {$int_op}.boost_int)
+if sampler_boost < 0.6
+  echo "stability: closed samplers' gates at $&sampler_boost of vdd above their inputs, not boosted"
+  let ota_pm_deg = 0
+  let cm_pm_deg = 0
+  let reset_pm_deg = 0
+end
+echo "sampler_boost = $&sampler_boost"
 echo "ota_pm_deg = $&ota_pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "reset_pm_deg = $&reset_pm_deg"

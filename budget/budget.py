@@ -34,10 +34,12 @@ GAMMA_DEFAULT = 2.0 / 3.0
 
 # op file names
 OP_POSITIVE = ("c_pd", "gm_pix", "a_col", "k_sh", "a_sf", "c_load")
-OP_NONNEGATIVE = ("gm_tail", "gm_ota", "gm_fold_n", "gm_fold_p", "gm_src", "r_src", "gm_cmfb")
+OP_NONNEGATIVE = ("gm_tail", "gm_ota", "gm_fold_n", "gm_fold_p", "gm_src", "gm_cmfb")
 OP_REQUIRED = ("temp",) + OP_POSITIVE + OP_NONNEGATIVE
 # gm_sf is checked but not used, see follower_term
 OP_OPTIONAL = ("gamma", "gm_sf")
+# degeneration of the column sources; the sources as drawn have none
+OP_OPTIONAL_NONNEGATIVE = ("r_src",)
 OP_CORNER_NAMES = ("cap", "res")
 
 NOISE_NAMES = (
@@ -341,7 +343,7 @@ def name_value_lines(path, kind):
 def read_op(path):
     op = {}
     for number, name, text in name_value_lines(path, "op"):
-        if name not in OP_REQUIRED + OP_OPTIONAL + OP_CORNER_NAMES:
+        if name not in OP_REQUIRED + OP_OPTIONAL + OP_OPTIONAL_NONNEGATIVE + OP_CORNER_NAMES:
             continue
         if name in op:
             raise BudgetError(f"{path}:{number}: {name} given twice")
@@ -354,7 +356,7 @@ def read_op(path):
             value = spice_number(text)
         except ValueError:
             raise BudgetError(f"{path}:{number}: {name} = {text} is not a number") from None
-        if name in OP_NONNEGATIVE and value < 0:
+        if name in OP_NONNEGATIVE + OP_OPTIONAL_NONNEGATIVE and value < 0:
             raise BudgetError(f"{path}:{number}: {name} = {text} is negative")
         if name in OP_POSITIVE + OP_OPTIONAL and value <= 0:
             raise BudgetError(f"{path}:{number}: {name} = {text} must be above zero")
@@ -365,6 +367,7 @@ def read_op(path):
     if missing:
         raise BudgetError(f"{path}: missing {', '.join(missing)}")
     op.setdefault("gamma", GAMMA_DEFAULT)
+    op.setdefault("r_src", 0.0)
     return op
 
 

@@ -1,7 +1,9 @@
 """Readout noise referred to the diode node, from the noise bench's frozen-state .noise runs.
 
 The runs' integrated noise is grouped by block into terms and divided by the output's gain per
-electron, A_col k_sh A_sf q / C_PD. The result is an estimate, as ngspice has no periodic noise analysis.
+electron, the column's gain per charge injected into the diode node (col_mv_per_fc, from the same deck,
+with each node at 200 fF) times k_sh A_sf q. The result is an estimate, as ngspice has no periodic noise
+analysis.
 """
 
 import argparse
@@ -37,6 +39,10 @@ STATE_FIGURES = {
 
 # the dark columns sit at VCMO in every state; farther off, a run has found another operating point
 COLUMN_CM_LIMIT_MV = 150
+# a closed sampler's gate sits about 0.9 VDD above its input; a helper on a missing node leaves it near 0
+BOOST_LEAST = 0.6
+# the column's charge gain is 30 to 40 mV/fC; a frozen state that lost its loop reads far outside this
+COLUMN_GAIN_BAND = (15.0, 70.0)
 
 TOTAL_LINE = re.compile(r"^\s*onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$")
 
@@ -103,15 +109,22 @@ def check_operating_point(values):
         (offset,) = figures.need(values, name)
         if abs(offset) > COLUMN_CM_LIMIT_MV:
             raise figures.MissingFigure(f"{name} = {offset:g}: the columns are off VCMO, not the frame's operating point")
+    for name in ("boost_reset", "boost_integrate"):
+        (boost,) = figures.need(values, name)
+        if boost < BOOST_LEAST:
+            raise figures.MissingFigure(f"{name} = {boost:g} of VDD: the closed samplers' gates are not boosted")
+    (gain,) = figures.need(values, "col_mv_per_fc")
+    if not COLUMN_GAIN_BAND[0] <= gain <= COLUMN_GAIN_BAND[1]:
+        raise figures.MissingFigure(f"col_mv_per_fc = {gain:g}: not the column's gain, the frozen state is wrong")
 
 
 def readout(values, tables):
     check_operating_point(values)
-    a_col, k_sh, a_sf, c_pd = figures.need(values, "a_col", "k_sh", "a_sf", "c_pd")
-    if min(a_col, a_sf, c_pd) <= 0:
-        raise figures.MissingFigure("a_col, a_sf and c_pd must be above zero")
+    col_mv_per_fc, k_sh, a_sf = figures.need(values, "col_mv_per_fc", "k_sh", "a_sf")
+    if min(col_mv_per_fc, a_sf) <= 0:
+        raise figures.MissingFigure("col_mv_per_fc and a_sf must be above zero")
     weights = state_weights(k_sh, a_sf)
-    gain = a_col * k_sh * a_sf * ELECTRON / c_pd
+    gain = col_mv_per_fc * 1e12 * k_sh * a_sf * ELECTRON
 
     terms = dict.fromkeys(TERMS, 0.0)
     result = {}

@@ -7,7 +7,7 @@ BUDGET_NETLISTS := $(addprefix $(BUDGET_BUILD)/xschem/,sh_pixel_gm.spice sh_tia.
 BUDGET_CORNERS := tt:typ ss_cold:wcs ff_hot:bcs
 BUDGET_CORNER_NAMES := $(foreach pair,$(BUDGET_CORNERS),$(firstword $(subst :, ,$(pair))))
 
-BUDGET_OP_NAMES := temp c_pd c_load gm_pix gm_tail gm_ota gm_fold_n gm_fold_p gm_src r_src gm_cmfb gm_sf \
+BUDGET_OP_NAMES := temp c_pd c_load gm_pix gm_tail gm_ota gm_fold_n gm_fold_p gm_src gm_cmfb gm_sf \
   a_col k_sh a_sf
 BUDGET_NOISE_NAMES := noise_pixel_e noise_ota_e noise_hold_e noise_share_e noise_follower_e readout_e
 

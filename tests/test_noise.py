@@ -37,7 +37,8 @@ def edited_copy(tmp_path, name, old, new):
     return folder
 
 
-# known case: 1 uV per electron at the diode, A_col 5, k_sh 0.4, A_sf 0.8, so 1.6 uV per electron out
+# known case: 5 uV per electron on the sampling caps (31.2 mV/fC), k_sh 0.4, A_sf 0.8, so 1.6 uV per
+# electron out
 def test_known_case_gives_each_term():
     done = run_script(CASES / "known")
     assert done.returncode == 0, done.stderr
@@ -65,9 +66,17 @@ def test_clear_term_falls_as_the_share_gain_rises(tmp_path):
     assert result["noise_pixel_e"] == pytest.approx(40, rel=1e-5)
 
 
-def test_halved_column_gain_doubles_the_noise(tmp_path):
+@pytest.mark.parametrize("gain, factor", [("1.5603772686e+01", 2), ("6.2415090745e+01", 0.5)], ids=["halved", "doubled"])
+def test_charge_gain_off_by_two_moves_the_noise_by_two(tmp_path, gain, factor):
+    folder = edited_copy(tmp_path, "run.log", "col_mv_per_fc = 3.1207545372e+01", f"col_mv_per_fc = {gain}")
+    result = evaluate(folder)
+    assert result["readout_e"] == pytest.approx(factor * 9150**0.5, rel=1e-5)
+    assert result["gain_uv_per_e"] == pytest.approx(1.6 / factor, rel=1e-5)
+
+
+def test_volt_gain_and_node_capacitance_do_not_refer_the_noise(tmp_path):
     folder = edited_copy(tmp_path, "run.log", "a_col = 5.0000000000e+00", "a_col = 2.5000000000e+00")
-    assert evaluate(folder)["readout_e"] == pytest.approx(2 * 9150**0.5, rel=1e-5)
+    assert evaluate(folder)["readout_e"] == pytest.approx(9150**0.5, rel=1e-5)
 
 
 def test_device_totals_are_not_counted_again():
@@ -103,7 +112,10 @@ def test_missing_gain_fails(tmp_path):
     ("noise_clear.txt", "onoise_total = ", "onoise_sum = ", "no integrated noise"),
     ("run.log", "col_cm_integrate_mv = -3.0", "col_cm_integrate_mv = -300.0", "col_cm_integrate_mv"),
     ("run.log", "k_sh = 4.0000000000e-01", "k_sh = 5.0000000000e-01", "k_sh"),
-], ids=["sources_miss_the_total", "table_without_a_total", "columns_off_their_common_mode", "share_gain_of_one_half"])
+    ("run.log", "boost_integrate = 9.0000000000e-01", "boost_integrate = 1.0000000000e-02", "not boosted"),
+    ("run.log", "col_mv_per_fc = 3.1207545372e+01", "col_mv_per_fc = 3.1207545372e+02", "frozen state"),
+], ids=["sources_miss_the_total", "table_without_a_total", "columns_off_their_common_mode", "share_gain_of_one_half",
+        "sampler_gates_not_boosted", "column_gain_far_off"])
 def test_inconsistent_input_fails(tmp_path, table, old, new, message):
     folder = edited_copy(tmp_path, table, old, new)
     with pytest.raises(figures.MissingFigure, match=message):
