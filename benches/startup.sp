@@ -15,8 +15,11 @@ vcmc vcmc_src 0 pwl(0 0 {tramp} {vcm_cds})
 rcmc vcmc_src vcmc 50
 ibias vdd ibias pwl(0 0 {tramp} {ibias})
 
-* 200 MHz clock; the sequencer leaves reset at 20 ns and stays idle (start low)
-vclk clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+* 200 MHz clock, rising through vdd/2 at 2.55 ns + n 5 ns; the sequencer leaves reset at 20 ns and stays
+* idle (start low)
+* The sequencer acts on rising edges only, so the clock falls slowly over the rest of the period. That sets
+* two time-step breakpoints a period instead of four.
+vclk clk_src 0 pwl(0 0 2.5n 0 2.6n {vdd} 7.5n 0) r=2.5n
 rclk clk_src clk 50
 cclk clk 0 5f
 vrstn rstn 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -44,17 +47,19 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save xch.cola xch.colb vcmo_src vdd
-tran 5n 3.5u uic
+* XSPICE lowers trtol to 1 for the whole circuit; the default of 7 gives the same start-up in less time
+set xtrtol=7
+save xch.cola xch.colb vcmo_src
+tran 5n 3.1u uic
 
-* column common mode against the 20 mV band about vcm_ota
+* column common mode against the 20 mV band about vcm_ota, from 3 us over five CMFB refresh periods
 let cm = 0.5*(v(xch.cola) + v(xch.colb))
 meas tran vref find v(vcmo_src) at=3u
 meas tran col_cm_v find cm at=3u
 let dev = abs(cm - vref)
-meas tran dev_late max dev from=3u to=3.5u
-meas tran dev_end find dev at=3.5u
-let t_settle_ns = 3500
+meas tran dev_late max dev from=3u to=3.1u
+meas tran dev_end find dev at=3.1u
+let t_settle_ns = 3100
 if dev_end < 0.02
   meas tran t_in when dev=0.02 fall=last
   let t_settle_ns = 1e9*t_in
