@@ -78,4 +78,10 @@ xpkt5 pda 0 pd_packet t0={tf5 + 225n} q={q_pkt}
 .meas tran tau_fl_s param='tau_fl'
 .meas tran q_pkt_c param='q_pkt'
 
+.control
+* XSPICE lowers trtol to 1 for the whole circuit when it holds bridges; the default of 7 moves the held
+* output of the pedestal bench by 0.004 mV
+set xtrtol=7
+.endc
+
 .end

@@ -59,6 +59,9 @@ bpkb pdb 0 i = v(qscale)*v(wneg)*{q_fs/2n}
 
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 for the whole circuit when it holds bridges; the default of 7 moves the held
+* output of the pedestal bench by 0.004 mV
+set xtrtol=7
 save outp outn xch.cola xch.colb xch.xpix.sa xch.xpix.sb xch.fa xch.fb pda pdb
 
 * every node starts at 0 V with the supply on, a defined state for the switched capacitors

@@ -41,4 +41,10 @@ xshot1 pda pdb 0 pd_shot t0={tf1 + 176n} i_fl={i_fl} tau_fl={tau_fl} q_exc={q_ex
 .meas tran idd_frame0_ma param='-1e3*iavg0'
 .meas tran idd_frame1_ma param='-1e3*iavg1'
 
+.control
+* XSPICE lowers trtol to 1 for the whole circuit when it holds bridges; the default of 7 moves the held
+* output of the pedestal bench by 0.004 mV
+set xtrtol=7
+.endc
+
 .end

@@ -25,7 +25,9 @@ module sh_sequencer (
   // the column settles to 0.1% of a full-scale step 71 clocks after release at ss, 1.08 V, 105 C
   localparam int unsigned MIN_LENGTH = 76;
   localparam int unsigned LASER_K    = 35;
-  localparam int unsigned LAST_CM_K  = 25;
+  // the last CM2 pulse, which moves the CMFB's sense node, comes at k = 15, nine clocks before SR_B opens,
+  // so no refresh kick lands in the reset sample
+  localparam int unsigned LAST_CM_K  = 18;
   localparam int unsigned TAIL       = 22;
   // the clamp lets go this many clocks before release, so the reset loop takes only a few uA
   localparam int unsigned CLAMP_LEAD = 2;
@@ -57,7 +59,9 @@ module sh_sequencer (
     busy_next    = frame_start || (busy && !frame_last);
     count_next   = frame_start ? 9'd0 : (busy_next ? count + 9'd1 : 9'd0);
     cleared_next = cleared && !frame_start;
-    phase_next   = phase + 2'd1;
+    // the refresh phase restarts with each frame at a low cycle, so every frame sees the same CM1 and CM2
+    // edges and the two stay apart by a low cycle
+    phase_next   = frame_start ? 2'd3 : phase + 2'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

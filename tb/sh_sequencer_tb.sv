@@ -56,6 +56,7 @@ module sh_sequencer_tb;
         ref_busy    = 1'b1;
         ref_cleared = 1'b0;
         ref_k       = 0;
+        ref_phase   = 3;
         ref_delay   = (gate_delay < 8) ? 8 : gate_delay;
         ref_length  = (int_len < 76) ? 76 : int_len;
         ref_frames  = ref_frames + 1;
@@ -88,7 +89,7 @@ module sh_sequencer_tb;
       v[LASER] = k == 35;
       v[CLAMP] = k >= 35 && k <= 32 + d;
       v[VALID] = k >= s + 13 && k <= s + 22;
-      refresh  = k <= 25;
+      refresh  = k <= 18;
     end
     v[CM1] = refresh && phase == 0;
     v[CM2] = refresh && phase == 2;

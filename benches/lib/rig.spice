@@ -15,8 +15,10 @@ vcmc vcmc_src 0 {vcm_cds}
 rcmc vcmc_src vcmc 50
 ibias vdd ibias {ibias}
 
-* clock, rising 50% points at 2.55 ns + n 5 ns, and reset released at 20 ns
-vclk clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+* clock, rising 50% points at 2.55 ns + n 5 ns, and reset released at 20 ns. The sequencer acts on rising
+* edges only, so the clock falls slowly over the rest of the period: two time-step breakpoints a period
+* instead of four, and the rising edges keep their 100 ps.
+vclk clk_src 0 pwl(0 0 2.5n 0 2.6n {vdd} 7.5n 0) r=2.5n
 rclk clk_src clk 50
 cclk clk 0 5f
 vrstn rstn 0 pwl(0 0 20n 0 20.1n {vdd})
