@@ -47,14 +47,14 @@ C {devices/lab_pin.sym} 1020 -400 0 0 {name=l4G lab=VBN}
 C {devices/lab_pin.sym} 1060 -370 0 1 {name=l4S lab=VSS}
 C {devices/lab_pin.sym} 1060 -400 0 1 {name=l4B lab=VSS}
 T {matched tail} 1000 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=M3A l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.58p ad=0.58p ps=2.58u pd=2.58u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=M3A l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l5D lab=COLA}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l5G lab=RST}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l5S lab=PDA}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l5B lab=VSS}
-T {reset switch to the OTA output: L 0.3 keeps R_on near 3 kOhm at ss_cold} 1260 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M3B l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.58p ad=0.58p ps=2.58u pd=2.58u
+T {reset switch to the OTA output: 4/0.3 keeps R_on near 1.5 kOhm at ss_cold, so the frozen term at release stays proportional to the photocurrent} 1260 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=M3B l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l6D lab=COLB}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6G lab=RST}
