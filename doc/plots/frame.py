@@ -21,7 +21,7 @@ RUN = ROOT / "build/signoff/shutterhold.sim.decay/spec/decay/tt"
 WORK = ROOT / "build/plots"
 SIGNALS = ["v(pda)", "v(pdb)", "v(xch.cola)", "v(xch.colb)", "v(xch.gp)", "v(xch.gn)", "v(outp)", "v(outn)",
            "v(xch.rst_d)", "v(xch.clamp_d)", "v(xch.ssb_d)", "v(xch.shs_b)"]
-FRAME_START = 1632.55e-9
+FRAME_START = 1852.55e-9
 
 
 def simulate():
@@ -44,7 +44,7 @@ def plot():
     rows = [[float(word) for word in line.split()] for line in (WORK / "frame.txt").read_text().splitlines() if line.strip()]
     time = [(row[0] - FRAME_START) * 1e9 for row in rows]
     trace = {name: [row[2 * index + 1] for row in rows] for index, name in enumerate(SIGNALS)}
-    keep = [i for i, t in enumerate(time) if 0 <= t <= 570]
+    keep = [i for i, t in enumerate(time) if 0 <= t <= 720]
     t = [time[i] for i in keep]
     figure, axes = plt.subplots(4, 1, figsize=(8, 8), sharex=True)
     for axis, names, label in (
@@ -58,7 +58,7 @@ def plot():
         axis.set_ylabel(label)
         axis.legend(loc="upper right", fontsize=7, ncol=4)
         axis.grid(True, linewidth=0.3)
-    axes[-1].set_xlabel("time from the frame's start (ns); gate delay 8, int_len 48, tt")
+    axes[-1].set_xlabel("time from the frame's start (ns); gate delay 8, int_len 76, tt")
     figure.tight_layout()
     figure.savefig(ROOT / "doc/frame_tt.png", dpi=80)
 
