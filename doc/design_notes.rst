@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while bringing the channel up, with its cause and the fix. Figures name the
-run that showed them; all are from the schematic (xschem netlists with estimated wire loads), at tt unless
-a corner is named.
+run that showed them, at tt unless a corner is named. The sections up to the open items are from the
+schematic (xschem netlists with estimated wire loads) before the photodiode's polarity was reversed; the
+later ones are from the schematic channel with the extracted sh_cds and sh_bootswitch and the n-well
+diode's polarity.
 
 Reset loop and level shift
 --------------------------
@@ -123,11 +125,122 @@ Bootstrapped switch stress during edges
   In the sampler's block bench, a few devices see 0.09 to 0.24 V more than VDD for tens of picoseconds
   during clock edges (the gate-discharge cascode's drain at turn-off, a bottom-plate undershoot at
   turn-on); in settled phases nothing exceeds VDD. The main, bottom-plate and cascode NMOS also see about
-  IN + VDD from gate to bulk while on. No row judges this yet; it waits for the sampler's layout review.
+  IN + VDD from gate to bulk while on. No row judges this yet.
 
-Share nodes lower than the plan's
-  After a full-scale share the common mode of GP and GN sits near 0.83 V, not 0.87 V, and one of them falls
-  to about 0.745 V at tt (decay bench waveform, doc/frame_tt.png); the follower bench sweeps the gates down
-  to 0.78 V only, so that lowest level is not yet covered by the follower_saturation row's bench. A hand
-  estimate at ss_cold (0.745 V less a follower V_GS near 0.45 V against a sink V_DSAT of 0.14 V) leaves about
-  0.16 V of margin; it has not been simulated.
+Real diode polarity and slow-hot headroom
+-----------------------------------------
+
+Top cascode in triode at the high column
+  With every photocurrent drawn from its node (n-well/p-substrate diode), linearity at ss, 1.08 V, 105 C
+  read 1.37 %FS and the decay 1.80 %FS. A probe frame there put the fold node FA at 0.82 V and COLA at
+  0.75 V at full scale, so M10A had 0.06 V of V_SD against a V_DSAT of 0.15 V. A DC sweep of every device's
+  V_DS - V_DSAT with the columns forced to 0.76 and 0.34 V showed the cause: M9 (24/2 um at 19 uA) needed
+  0.23 V, and M5 0.21 V plus its 70 mV of rppd degeneration, so the fold node could not rise. The bottom
+  cascode M11B also sat 36 mV short at 0.34 V. Fix: M5 and M9 as 96/1 um in weak inversion with no
+  degeneration (V_DSAT 0.15 V at 105 C), M10 40/0.5 um, RPC shortened to 110 um so FA sits about 0.17 V
+  under VDD, M11 16/0.5 um, M12 24/1 um and RNC at 90 um. The same sweep then left 14 to 28 mV of margin on
+  every device at 0.76 and 0.34 V, and the linearity bench read 0.22 %FS over exactly +-150 mV at ss, 1.08 V,
+  105 C (column from 0.36 to 0.77 V). The noise rose, since the fold sources are no longer degenerated:
+  189.6 e- at tt against 142.8 before, 210 e- at worst (noise bench, ss_cold at 105 C).
+
+Column common mode moving with the diodes' common mode
+  A packet drawn from PDA lowers the pixel's input common mode by 29 mV, and the column common mode rose
+  by 22 mV at ss, 105 C and stayed there, which the top of the swing cannot afford. Cause: the pixel tails
+  (40/2 um near their V_DSAT) lost 0.36 uA each when their sources fell, and the CMFB's sense caps drove a
+  CMC node loaded by 0.77 pF of fold-sink gate, so the loop gave back little. Fix: pixel and OTA tails
+  80/4 um (half the current change), fold sinks at L = 1 um (a quarter of the gate area per W/L). The
+  shift fell to 6 mV at ss_cold and 15 mV at ff, 1.08 V, 105 C (probe frames).
+
+Degeneration of the pair, tried and kept
+  Halving RDEG and RDO to 4 kOhm lowered the noise at tt from 189.6 to 162.4 e- and the column's time
+  constant at slow-hot from 50 to 42 ns, but linearity at ss, 1.08 V, 105 C rose from 0.22 to 0.29 %FS
+  (run in a copy of the tree). The 8 kOhm pair was kept for the nonlinearity row's margin; the noise row
+  keeps about 40 e- of margin, and the 150 e- stretch row is missed either way.
+
+Reset switch on-resistance at ss_cold
+  With the headroom repaired, the decay's tracking error at ss_cold was 0.60 %FS: gate 8 read 2% low
+  against gates 10 and 12. The reset loop holds each diode at Z I_ph below its reset level, and the
+  frame freezes that term at release. M3 (2/0.3 um) has little overdrive at 1.08 V and -40 C, so Z rose
+  with the photocurrent and the frozen term was not proportional to the gated charge. Fix: M3A/B 4/0.3 um.
+  The decay at ss_cold then read 0.18 %FS (run in a copy of the tree), and 0.30 %FS in the whole sign-off
+  run with the refresh fix below.
+
+Frame timing
+------------
+
+CMFB refresh edges in the reset sample
+  The CMFB refresh ran through k = 25 on a free-running phase, so a CM1 or CM2 edge could land on the
+  edge that opens SR_B (k = 24) or SR_T (k = 25). Shifting a dark frame by one or two clocks moved its
+  pedestal from -0.16 to -0.76 and -0.62 mV at tt (pedestal bench, no mismatch), and frames 150 clocks
+  apart alternated between two pedestals. The decay bench saw it as an offset of 0.5 to 1 mV between its
+  dark frame and its gated frames, and its tracking error read 0.52 to 0.58 %FS at ss_cold and ff_hot.
+  Fix: the refresh phase restarts with each frame at a low cycle, and the last CM2 pulse comes at k = 15,
+  nine clocks before SR_B opens.
+
+Column slower than the integration
+  After a packet the column settles with a time constant of 50 ns at ss, 1.08 V, 105 C (fit to a probe
+  frame), so the 48-clock integration left it 1% short, and the settle bench's 16 clocks 10 to 30%. The
+  column reaches 0.1% of a full-scale step 71 clocks after release. Fix: the sequencer's floor for int_len
+  is 76 clocks, and every channel bench runs at it.
+
+Frames 144 clocks apart dropped the gate-12 frame
+  At int_len 76 a frame of D = 12 lasts 145 clocks, and the next start pulse fell while the sequencer was
+  still busy, so the decay bench's gate-12 frame never ran and its release measure found the next frame's
+  (track_err_pct 35.7). Fix: the decay bench's frames are 150 clocks apart, and measure/decay.py refuses a
+  release more than 320 ns after its shot.
+
+Settle step short of 150 mV
+  The held step depends on the conversion gain, which moves with the corner and temperature (102 to
+  138 mV before). Fix: the settle bench stops after a first frame, scales the second frame's packet so its
+  held step is 150 mV (149.93 mV at ss, 1.08 V, 105 C), and measure/settle.py fails outside 2%. The
+  linearity bench scales its nine packets the same way from a tenth frame.
+
+Benches
+-------
+
+Share common mode under VCMC
+  In the block bench a dark share leaves GP and GN 104 mV under VCMC at tt. Runs with edited copies of the
+  extracted sh_cds split it: 37 mV is the share switches' channel charge at turn-on, 40 mV the plates'
+  capacitance to the substrate, and the rest other capacitance charged at the column level, mostly the
+  samplers' junctions. Full-scale shares of either sign move the common mode by +-4 mV, linear in the
+  signal, because the bottom plates carry 11.0 fF to the substrate and the top plates 7.9 fF. The follower
+  bench sweeps the gates from 0.72 to 0.97 V, which covers what full-scale shares leave at ss_cold.
+
+Start-up before the first frame
+  The column common mode settles to within 0.5 mV only 600 to 700 ns after the supply rises (pedestal
+  bench at tt), so at 350 ns of start-up it read 7.6 mV short at the reset sample. The pedestal bench waits
+  450 ns, where its figure agrees with a 950 ns start-up within 0.01 mV at tt, ss_cold and ff_hot.
+
+Sampler gates not saved in the stability bench
+  The new operating-point check read xch.xsrt.gate, which the bench's save list left out, and ngspice
+  voided the run. Fix: the save list names the four samplers' gates.
+
+Phase margin method
+  The stability bench takes each loop gain as the return ratio of the nonreciprocal part of the impedance
+  matrix between the gate side x and the column side y of the loop, T = z12 (z12 - z21)/(z11 z22 - z12^2),
+  with nothing cut. The formula, the crossover search and the margin arithmetic are kept in
+  benches/lib/loop_margin, which both the bench and tests/cases/stability/two_pole.sp call. That case holds
+  two loops of a transconductor, RC poles at both probe nodes and a feedback resistor, sized in closed form
+  for margins of 60 and 45 degrees. They read 60.00 and 45.01 degrees, and make test requires 1 degree. A
+  halved return ratio or one of the wrong sign moves both readings out of that band, and the test checks
+  this too. At tt the bench's figures were compared with Middlebrook's double injection (voltage and
+  current injected in two runs at the gates of the input pair of each loop, combined as
+  T = (Tv Ti - 1)/(Tv + Ti + 2)) in the same operating states, with a hand-run deck outside CI, on the
+  design before the headroom changes above:
+
+  ====================================== ======= ===================== =====================
+  Loop (injected at)                      Temp    Return ratio (bench)  Middlebrook
+  ====================================== ======= ===================== =====================
+  OTA differential, integrate (M7 gates)  -40 C   89.32 deg, 4.308 MHz  89.44 deg, 4.300 MHz
+  OTA differential, integrate (M7 gates)  27 C    89.29 deg, 3.735 MHz  89.40 deg, 3.728 MHz
+  OTA differential, integrate (M7 gates)  105 C   89.33 deg, 3.112 MHz  89.43 deg, 3.107 MHz
+  Reset loop (M1 gates)                   -40 C   84.78 deg, 24.41 MHz  84.78 deg, 24.42 MHz
+  Reset loop (M1 gates)                   27 C    84.15 deg, 21.44 MHz  84.15 deg, 21.45 MHz
+  Reset loop (M1 gates)                   105 C   83.53 deg, 18.21 MHz  83.54 deg, 18.22 MHz
+  Common mode, integrate (M12 gates)      -40 C   96.36 deg, 24.34 MHz  96.50 deg, 23.77 MHz
+  Common mode, integrate (M12 gates)      27 C    96.32 deg, 18.93 MHz  96.47 deg, 18.55 MHz
+  Common mode, integrate (M12 gates)      105 C   96.03 deg, 13.70 MHz  96.22 deg, 13.46 MHz
+  ====================================== ======= ===================== =====================
+
+  The two methods agree within 0.2 degrees in margin and 2.5% in crossover. All three loops are near
+  single-pole at crossover, so the 45 and 60 degree cases carry the check of loops closer to instability.

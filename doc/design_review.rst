@@ -94,3 +94,107 @@ the part it waits for.
        source (design_notes.rst).
      - Bench linearity prints m1_vds_min_mv at every corner (641 mV at ff_hot at full scale) and the tails'
        margin; row nonlinearity met at ff_hot (0.033 %FS).
+
+Second reading, of the channel as built
+----------------------------------------
+
+The first cut changed the architecture (the pixel's drains on the OTA's folding nodes, an OTA input stage
+that copies the pixel's, clamps, a replica column for the CMFB reference), so its netlists, benches and a
+clean sign-off run were read again and worked by hand. Numbering continues the table above. Figures in the
+last column come from the runs named in README.md unless a run is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 12
+     - The noise was referred through A_col per volt of PDA - PDB, while PDB follows PDA by 6 to 7%, and
+       the diode nodes totalled 196 to 202 fF. Every noise figure read 3 to 8% low.
+     - Medium
+     - The noise bench measures the column's gain per charge drawn from the diode (col_mv_per_fc) in the
+       same deck and refers every term through it; it first measures the pixel's input capacitance in the
+       integrate state and sets both junction capacitors so each node totals 200 fF at that corner.
+     - Row readout_noise at every corner and temperature; tests/test_noise.py checks that a known charge
+       gain gives the known noise and that a gain off by 2 moves it by 2.
+   * - 13
+     - The settle bench timed a 102 to 138 mV step, not 150 mV, and the column settles with a 40 to 50 ns
+       time constant, so int_len 16 left it 10 to 30% short.
+     - High
+     - The settle bench runs a first frame for the gain, stops, and scales the second frame's packet so
+       its held step is 150 mV; measure/settle.py fails outside 2% of 150 mV. The column's 0.1% settling
+       after a packet at ss, 1.08 V, 105 C takes 71 clocks from release, so the sequencer's floor for
+       int_len is 76 clocks and every channel bench runs at it.
+     - Rows settling and settling_stretch (step_mv printed); the decay, linearity, pedestal and power
+       benches at int_len 76; tests/test_measure.py for the 2% check.
+   * - 14
+     - At ss, 1.08 V, 105 C the fold node sat 0.26 V under VDD, so the top cascode M10A kept 0.06 V of V_SD
+       against a V_DSAT of 0.15 V at the high column, and linearity read 0.81 %FS.
+     - High
+     - Weak-inversion fold sources without degeneration (M5 and M9 96/1 um, V_DSAT 0.15 V at 105 C), top
+       cascodes 40/0.5 um, the fold node placed one V_DSAT under VDD (RPC), bottom cascodes and fold sinks
+       widened and NA lowered (RNC). Pixel and OTA tails at L = 4 um and fold sinks at L = 1 um, so the
+       column common mode moves less with the diodes' common mode.
+     - make crossed (doc/crossed_corners.rst); linearity and decay at ss_cold crossed with 105 C; the
+       linearity bench prints the column's highest and lowest node.
+   * - 15
+     - Every light source raised the diode node, while an n-well/p-substrate diode is discharged.
+     - High
+     - Every source of the photodiode model draws current from its node; the junction capacitors stay from
+       the node to VSS.
+     - Every channel row; the linearity bench's tail margin and M1 V_DS.
+   * - 16
+     - A full-scale share left GP at 0.758 V and GN at 0.897 V at tt, the common mode 93 mV under VCMC with
+       about 40 mV of it moving with the signal, below the follower bench's sweep.
+     - Medium
+     - Bounded, and its signal part removed. In the block bench the dark share sits 104 mV under VCMC at
+       tt: 37 mV from the share switches' channel charge, 40 mV from the plates' capacitance to the
+       substrate, the rest from the samplers' junctions charged at the column level. The part that moves
+       with the signal there is +-4 mV, from the bottom plates' 11.0 fF against the top plates' 7.9 fF.
+       The larger movement seen in the channel came from the column common mode rising with the diodes'
+       common mode, which the longer tails and lighter CMFB node cut (design_notes.rst).
+     - Bench blk_cds prints the G-node common mode for dark and full-scale shares of both signs; the
+       follower bench sweeps the gates from 0.72 to 0.97 V, which covers the 0.76 to 0.94 V that full-scale
+       shares leave at ss_cold; row follower_saturation.
+   * - 17
+     - Benches tie helpers to nets inside sh_bootswitch (xch.xsrt.bt); extraction renames an unlabelled
+       net and ngspice silently makes a floating node.
+     - High
+     - Every internal net of the drawn sh_bootswitch is labelled (bt, bb, gate, pg, mid, clkb, clkx, clkd).
+       The noise and stability benches check that the closed samplers' gates sit at least 0.6 VDD above
+       their inputs and that the column gain lies in its band, and fail otherwise.
+     - Rows readout_noise and the three phase-margin rows, on the extracted sh_cds and sh_bootswitch;
+       tests/test_noise.py covers the failing cases.
+   * - 18
+     - The pedestal's mismatch run was held at tt only.
+     - Medium
+     - The locked row draws its 30 samples at tt, ss_cold and ff_hot.
+     - Row pedestal, with the terms that explain its sigma printed per sample.
+   * - 19
+     - One share line closed all four share switches, so no sample could reach the follower alone, as the
+       later digital-CDS mode needs.
+     - Medium
+     - sh_cds has SHRB for C_R and SHSB for C_S, drawn as separate lines in the layout; the channel drives
+       them together from the sequencer's SH.
+     - Bench blk_cds shares each capacitor alone once and prints its G-node differential.
+   * - 20
+     - The stability bench's return ratio of the nonreciprocal part of the impedance matrix was never
+       shown to give a known margin.
+     - Medium
+     - The margin arithmetic sits in benches/lib/loop_margin, which the bench and a test case share.
+       Two-pole loops of 60 and 45 degrees read 60.00 and 45.01 degrees, and a halved or sign-swapped
+       return ratio is caught. At tt Middlebrook's double injection agrees within 0.2 degrees on all
+       three loops (design_notes.rst).
+     - make test (tests/test_stability_method.py); the stability bench.
+   * - 21
+     - A fresh clone took 1,423 s, with the three-corner pedestal and the extracted core still to come.
+     - Medium
+     - The longest benches start first, the pedestal and start-up benches were shortened (record length,
+       a 2 ns step where the figures do not move, a clock that falls slowly between its rising edges,
+       XSPICE's trtol back at 7), and the other channel benches take the same clock and trtol. Coverage is
+       unchanged: 90 pedestal samples, every corner and temperature of each row.
+     - CI time on a fresh clone, stated in README.md (CI_SECONDS).

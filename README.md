@@ -34,48 +34,64 @@ column gain.
 
 ## Results
 
-All figures are from the schematic (xschem netlists with junction areas and estimated wire loads, kit
-standard cells as drivers, the Icarus sequencer in the loop), from the whole run `signoff run
-signoff/shutterhold.toml -j 8` of 2026-12-19 22:09 on this machine (build/signoff/shutterhold/spec/table.md). No
-layout is drawn yet, so no figure is from an extracted netlist, and there is no model yet. The noise figures
-are estimates from ngspice .noise runs of frozen states (benches/noise.sp says how).
+The figures below are from the whole run `signoff run signoff/shutterhold.toml -j 8` of 2026-12-20 04:36 on
+commit 88993c6 (build/signoff/shutterhold/spec/table.md of that run). Every channel bench simulates the
+schematic channel (xschem netlists with junction areas and estimated wire loads, kit standard cells as
+drivers, the Icarus sequencer in the loop) with the extracted layouts of sh_cds and sh_bootswitch inside
+it, so the view is given as "schematic, extracted core". There is no model yet. The noise figures are
+estimates from ngspice .noise runs of frozen states (benches/noise.sp says how). The photodiode model draws
+every photocurrent from its node, as an n-well/p-substrate diode does.
 
 | Row | Limit | Worst value | Where | View |
 |---|---|---|---|---|
-| readout_noise | at most 250 e- | 157.1 e- | ss_cold, 105 C | schematic, .noise estimate |
-| readout_noise_stretch (tt) | at most 150 e- | 142.8 e- | tt | schematic, .noise estimate |
-| settling (0.1% of 150 mV) | at most 50 ns | 29.0 ns | ff_hot, 105 C | schematic |
-| settling_stretch (0.01%) | at most 50 ns | 37.1 ns | ff_hot | schematic |
-| nonlinearity | at most 0.5 %FS | 0.053 %FS | tt | schematic |
-| droop (2 us, 105 C, fast) | at most 1 mV | 0.344 mV | ff_hot | schematic |
-| pedestal (mean + 3 sigma, 30 samples) | within 6 mV | 2.81 mV (mean -0.010 mV, sigma 0.93 mV) | tt, mismatch | schematic |
-| follower_saturation | at least 0 mV | 245.8 mV | ss_cold | schematic |
-| function_typical | at most 0.5 %FS | 0.222 %FS | tt | schematic |
-| function_corners | at most 0.5 %FS | 0.244 %FS (0.222 at tt, 0.174 at ss_cold) | ff_hot | schematic |
-| ota_phase_margin | at least 55 deg | 88.6 deg | ff_hot, -40 C | schematic |
-| cm_phase_margin | at least 55 deg | 96.0 deg | tt, 105 C | schematic |
-| reset_loop_phase_margin | at least 45 deg | 78.8 deg (tau_L at most 4.26 ns) | ss_cold, -40 C | schematic |
-| startup | 1 | 1 at every corner (column common mode 17.5 mV from 0.55 V at worst) | ff_hot | schematic |
-| supply_current | at most 1.2 mA | 0.202 mA | tt | schematic |
+| readout_noise | at most 250 e- | 209.3 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate |
+| readout_noise_stretch (tt) | at most 150 e- | 189.1 e-, missed (stretch, gates nothing) | tt | schematic, extracted core, .noise estimate |
+| settling (0.1% of 150 mV) | at most 50 ns | 30.4 ns | tt, 105 C | schematic, extracted core |
+| settling_stretch (0.01%) | at most 50 ns | 38.6 ns | ff_hot | schematic, extracted core |
+| nonlinearity (+-150 mV) | at most 0.5 %FS | 0.177 %FS | ss_cold | schematic, extracted core |
+| droop (2 us, 105 C, fast) | at most 1 mV | 0.292 mV | ff_hot | schematic, extracted core |
+| pedestal (mean + 3 sigma, 30 samples a corner) | within 6 mV | -4.64 mV (mean -0.98 mV, sigma 1.22 mV) | ff_hot, mismatch | schematic, extracted core |
+| follower_saturation | at least 0 mV | 237.0 mV | ss_cold | schematic |
+| function_typical | at most 0.5 %FS | 0.277 %FS | tt | schematic, extracted core |
+| function_corners | at most 0.5 %FS | 0.300 %FS (0.277 at tt, 0.289 at ff_hot) | ss_cold | schematic, extracted core |
+| ota_phase_margin | at least 55 deg | 88.3 deg | ff_hot, -40 C | schematic, extracted core |
+| cm_phase_margin | at least 55 deg | 95.5 deg | ss_cold, -40 C | schematic, extracted core |
+| reset_loop_phase_margin | at least 45 deg | 80.9 deg | ff_hot, 105 C | schematic, extracted core |
+| startup | 1 | 1 at every corner | | schematic, extracted core |
+| supply_current | at most 1.2 mA | 0.205 mA | tt | schematic, extracted core |
 | model_gain | at most 3% | not built | | |
 | sequencer_reset | 0 | 0 unknown outputs after reset | Icarus | RTL |
-| sequencer_bench | 0 | not built (the bench around the model); `make tb` gives 0 failures of 26,927 checks | | RTL |
+| sequencer_bench | 0 | not built (the bench around the model); `make tb` gives 0 failures of 34,472 checks | | RTL |
 | flow_drc, flow_antenna, flow slacks | 0, 0, at least 0 ns | not built | | |
+
+The drawn cells have configurations of their own (kind analog), run in the same CI job:
+
+| Configuration | Row | Limit | Worst value | View |
+|---|---|---|---|---|
+| signoff/sh_cds.toml | share_gain (k_sh) | 0.40 to 0.48 | 0.4170 (ff_hot); 0.4223 at tt | extracted |
+| signoff/sh_bootswitch.toml | track_error | at most 7 mV | 5.571 mV (ss_cold) | extracted |
+
+Both pass DRC with no error and match LVS; sh_cds is 69.85 by 59.15 um and sh_bootswitch 447.8 um2
+(signoff run of each configuration on the same tree). Their layout plots are doc/sh_cds_layout.png and
+doc/sh_bootswitch_layout.png.
 
 Every row not met or not built stands in signoff/pending with its reason, and the run's last line was
 SIGNOFF OPEN: everything that failed is on that list (the model, the bench around it and the sequencer's
-flow). Other figures of the same run, at tt: conversion gain 2.09 uV per electron for a charge packet after
-release (a 200 fF diode node); the decay's gain is 1.25 times that, since the reset loop holds part of the
-early decay on the diode at release (a frozen term, the same for every gate of a single exponential); full
-scale 150 mV is about 72,000 e-; at full scale the pixel tails keep 95 mV (ss_cold) or more above 4 kT/q
-and M1 keeps at least 630 mV of V_DS; the reset loop's tau_L is at most 4.26 ns.
+flow). Other figures of the same run: conversion gain 2.05 uV per electron at tt for a charge packet after
+release (2.01 to 2.09 over the corners); the decay's gain is 1.22 to 1.28 times that, since the reset loop
+holds part of the early decay on the diode at release (a frozen term, the same for every gate of a single
+exponential); full scale 150 mV is about 73,000 e-. At full scale the pixel tails keep 50 mV (ss_cold) or
+more above 4 kT/q, M1 keeps at least 770 mV of V_DS, and the column stays between 0.36 and 0.80 V.
+
+The crossed corners (slow and hot at 1.08 V, fast and cold at 1.32 V, skewed MOS, passives against the MOS
+corner) are in doc/crossed_corners.rst, made by `make crossed` outside CI.
 
 ![A gated frame at tt](doc/frame_tt.png)
 
-The plot (made by `make plots`, doc/plots/frame.py, from the decay bench at tt, schematic) shows the frame
-at gate delay 8 after the dark frame: the excitation on PDA at the laser marker held by the clamp, release
-at 215 ns, the OTA outputs separating by 0.4 V while the diode integrates, the signal sample at 455 ns and
-the share onto GP and GN, and the held output of -149 mV.
+The plot (made by `make plots`, doc/plots/frame.py, from the decay bench at tt, schematic with the extracted
+core) shows the frame at gate delay 8 after the dark frame: the diodes held by the clamp from the laser
+marker, release at 215 ns, the OTA outputs separating while the diode integrates, the signal sample at
+595 ns and the share onto GP and GN, and the held output.
 
 ## Running it
 
@@ -95,39 +111,48 @@ most of it the sign-off run.
 benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed stands in signoff/pending. Other targets: `make budget` runs the noise bench at the
 three corners and sets the budget script's estimates beside the .noise terms (build/budget/budget.md);
-`make tb` runs the sequencer's Icarus bench alone.
+`make tb` runs the sequencer's Icarus bench alone. `make crossed` runs the block benches and the channel's
+benches at crossings of the locked corners (corners/crossed.toml, `--at`) and writes
+doc/crossed_corners.rst; it takes hours, so CI does not run it (BENCHES, CROSSINGS and JOBS narrow it).
 
 ## Blocks and ports
 
 | Cell | Ports | Contents |
 |---|---|---|
-| sh_pixel_gm | PDA PDB DA DB COLA COLB RST CLAMP VCL VBN VSS | M1A/B 20/1 um at 15 uA with RDEG 8 kOhm between the sources and 15 uA tails; reset switches M3A/B to the OTA outputs; clamps M5A/B (diodes) and M6A/B (OTA outputs) to VCL |
-| sh_tia | COLA COLB FA FB VCMO VICM XR CM1 CM2 VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS | folded-cascode OTA whose folding nodes FA/FB take the pixel's drains; input pair copies the pixel's; C_F 25 fF, C_A 113 fF; SC-CMFB with 50 fF sense and 25 fF refresh caps |
-| sh_bootswitch | IN OUT CLK VDD VSS | 1.5/0.13 um NMOS with its own 0.2 pF boost capacitor |
-| sh_cds | RT RB ST SB GP GN SHB CLRB VCMC VDD VSS | C_R and C_S 0.2 pF as 4 + 4 common-centroid units with 16 dummies, 50 fF share caps, PMOS share and clear switches (SHB and CLRB active low) |
+| sh_pixel_gm | PDA PDB DA DB COLA COLB RST CLAMP VCL VBN VSS | M1A/B 20/1 um at 15 uA with RDEG 8 kOhm between the sources and 15 uA tails (80/4 um); reset switches M3A/B (4/0.3 um) to the OTA outputs; clamps M5A/B (diodes) and M6A/B (OTA outputs) to VCL |
+| sh_tia | COLA COLB FA FB VCMO VICM XR CM1 CM2 VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS | folded-cascode OTA whose folding nodes FA/FB take the pixel's drains; weak-inversion fold sources M5/M9 (96/1 um) and top cascodes M10 (40/0.5 um); input pair copies the pixel's; C_F 25 fF, C_A 113 fF; SC-CMFB with 50 fF sense and 25 fF refresh caps |
+| sh_bootswitch | IN OUT CLK VDD VSS | 1.5/0.13 um NMOS with its own 0.2 pF boost capacitor; drawn (layout/sh_bootswitch.tcl) |
+| sh_cds | RT RB ST SB GP GN SHRB SHSB CLRB VCMC VDD VSS | C_R and C_S 0.2 pF as 4 + 4 common-centroid units with 16 dummies, 50 fF share caps, PMOS share switches with their own lines for C_R (SHRB) and C_S (SHSB), PMOS clear switches (CLRB); all three lines active low; drawn (layout/sh_cds.tcl) |
 | sh_follower | GP GN OUTP OUTN VBN VSS VDD | NMOS followers 30/2 um and sinks 30/4 um at 25 uA |
 | sh_bias | IBIAS VBNPIX VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS | mirrors from the bench's 10 uA, cascode biases and the replica column that sets the CMFB reference |
-| sh_channel (SPICE) | PDA PDB OUTP OUTN RST CLAMP XR SRT SRB SST SSB CLR SH CM1 CM2 IBIAS VCMO VCMC VDD VSS | the cells above with sg13g2_stdcell drivers on every control input |
+| sh_channel (SPICE) | PDA PDB OUTP OUTN RST CLAMP XR SRT SRB SST SSB CLR SH CM1 CM2 IBIAS VCMO VCMC VDD VSS | the cells above with sg13g2_stdcell drivers on every control input; SH drives both share lines through their own inverters |
 | sh_sequencer (SystemVerilog) | clk rst_n start gate_delay[5:0] int_len[6:0] → laser rst xr sr_b sr_t ss_b ss_t clr sh cm1 cm2 clamp valid | frame table below, 200 MHz |
 
-Ports added to the plan's lists: DA/DB (pixel drains) and FA/FB (folding nodes), CLAMP and VCL, and the
-sequencer's clamp output. SHB and CLRB are active low, for the PMOS switches of sh_cds. The channel ties
+Ports added to the plan's lists: DA/DB (pixel drains) and FA/FB (folding nodes), CLAMP and VCL, the
+sequencer's clamp output, and separate share lines in sh_cds, so that a later digital-CDS mode can share
+one capacitor alone. SHRB, SHSB and CLRB are active low, for the PMOS switches of sh_cds. The channel ties
 the OTA's V_ICM to VCMO, the diodes' own reset level.
 
 ## Frame
 
 | Clock (5 ns) | Event |
 |---|---|
-| 0 to 3 | SH and CLR on (both capacitors emptied into VCMC), RST and XR on, CM1/CM2 refresh the CMFB |
+| 0 to 3 | SH and CLR on (both capacitors emptied into VCMC), RST and XR on |
+| 1 to 18 | CM1 (k = 1, 5, ..., 17) and CM2 (k = 3, 7, ..., 15) refresh the CMFB; the phase restarts with each frame |
 | 4, 5 | SH off, then SR_T and SR_B close on C_R |
 | 24, 25 | reset sample: SR_B opens, then SR_T |
-| 26 | SS_T and SS_B close on C_S; CMFB refresh stops |
+| 26 | SS_T and SS_B close on C_S |
 | 35 | laser marker; CLAMP on |
 | 33 + D | CLAMP off |
 | 35 + D | release (RST off), D = 8 to 63 |
-| S = 35 + D + L | signal sample: SS_B opens, SS_T a clock later; L = int_len (48 in the benches) |
+| S = 35 + D + L | signal sample: SS_B opens, SS_T a clock later; L = int_len, at least 76 |
 | S + 2, S + 3 | CLR off, then SH on (share and hold) |
 | S + 13 to S + 22 | valid |
+
+The sequencer raises a shorter gate delay to 8 and a shorter int_len to 76. After a full-scale packet the
+column settles with a time constant of 50 ns at ss, 1.08 V, 105 C and reaches 0.1% of its step 71 clocks
+after release, so 76 clocks is the shortest integration for a settled column. A frame occupies clocks 0 to
+S + 22, and a start during a frame is ignored.
 
 ## Noise budget
 
