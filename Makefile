@@ -43,4 +43,6 @@ frame: all
 
 # the datasheet's frame plot (doc/frame_tt.png), from a decay run at tt
 plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib \
+	  || { apt-get update && apt-get install -y python3-matplotlib; }
 	python3 doc/plots/frame.py

@@ -159,34 +159,39 @@ S + 22, and a start during a frame is ignored.
 budget/budget.py sums the thermal and kT/C terms by hand formula at each corner's operating point (the
 reference paper's Section IV, Eq. 11 to 18) and sets each beside the matching term of the noise bench's
 .noise runs. The table below was written by `make budget` (mk/budget.mk) from the noise bench at the three
-corners, each at its own temperature (27, -40 and 105 C), on the schematic; both columns are estimates.
-The hand formulas treat the two CDS samples as independent and open loop, so they err high; the follower
-term is the one where .noise is higher, since its sinks add to kT/C of the 1 pF load.
+corners, each at its own temperature (27, -40 and 105 C), on the schematic channel with the extracted core,
+on commit 88993c6; both columns are estimates. The hand formulas treat the two CDS samples as independent
+and open loop, so they err high, and their total at ff_hot (264.8 e-) is above the row's 250 e- while the
+.noise figure there is 198.2 e-. The follower term is the one where .noise is higher, since its sinks add to
+kT/C of the 1 pF load.
 
 | Corner | Term | Estimate (e- rms) | .noise (e- rms) | .noise / estimate |
 |---|---|---|---|---|
-| tt | pixel pair, rppd and tails | 103.5 | 59.3 | 0.573 |
-| tt | OTA, column sources and CMFB | 164.9 | 114.5 | 0.694 |
-| tt | kT/C of C_R and C_S | 33.8 | 18.6 | 0.552 |
-| tt | share and CLR kT/C | 40.8 | 27.4 | 0.672 |
-| tt | follower and its load | 41.8 | 51.7 | 1.237 |
-| tt | sum of squares | 206.0 | 142.8 | 0.693 |
-| ss_cold | pixel pair, rppd and tails | 94.4 | 58.5 | 0.619 |
-| ss_cold | OTA, column sources and CMFB | 151.0 | 108.6 | 0.719 |
-| ss_cold | kT/C of C_R and C_S | 29.8 | 16.4 | 0.551 |
-| ss_cold | share and CLR kT/C | 35.7 | 27.2 | 0.762 |
-| ss_cold | follower and its load | 38.2 | 46.6 | 1.218 |
-| ss_cold | sum of squares | 188.0 | 135.6 | 0.721 |
-| ff_hot | pixel pair, rppd and tails | 111.6 | 61.3 | 0.550 |
-| ff_hot | OTA, column sources and CMFB | 178.2 | 118.6 | 0.666 |
-| ff_hot | kT/C of C_R and C_S | 37.5 | 21.1 | 0.562 |
-| ff_hot | share and CLR kT/C | 46.0 | 27.5 | 0.598 |
-| ff_hot | follower and its load | 44.8 | 56.5 | 1.262 |
-| ff_hot | sum of squares | 223.0 | 149.1 | 0.669 |
+| tt | pixel pair, rppd and tails | 104.5 | 62.4 | 0.597 |
+| tt | OTA, column sources and CMFB | 212.3 | 165.6 | 0.780 |
+| tt | kT/C of C_R and C_S | 34.0 | 20.5 | 0.603 |
+| tt | share and CLR kT/C | 41.4 | 30.0 | 0.725 |
+| tt | follower and its load | 42.3 | 55.8 | 1.317 |
+| tt | sum of squares | 246.3 | 189.1 | 0.768 |
+| ss_cold | pixel pair, rppd and tails | 95.5 | 58.1 | 0.609 |
+| ss_cold | OTA, column sources and CMFB | 194.4 | 153.9 | 0.792 |
+| ss_cold | kT/C of C_R and C_S | 29.9 | 17.7 | 0.592 |
+| ss_cold | share and CLR kT/C | 36.0 | 29.3 | 0.813 |
+| ss_cold | follower and its load | 38.6 | 49.6 | 1.286 |
+| ss_cold | sum of squares | 224.9 | 175.2 | 0.779 |
+| ff_hot | pixel pair, rppd and tails | 112.5 | 66.2 | 0.589 |
+| ff_hot | OTA, column sources and CMFB | 227.7 | 172.1 | 0.756 |
+| ff_hot | kT/C of C_R and C_S | 37.7 | 23.3 | 0.620 |
+| ff_hot | share and CLR kT/C | 46.5 | 30.5 | 0.655 |
+| ff_hot | follower and its load | 45.3 | 61.6 | 1.360 |
+| ff_hot | sum of squares | 264.8 | 198.2 | 0.748 |
 
-The noise bench's total at every corner and temperature is in the results table above (worst 157 e- at
-ss_cold, 105 C). The largest term at every corner is the OTA's, with the column and fold sources that carry
-the pixel's and the OTA pair's DC.
+The largest term at every corner is the OTA's, with the column and fold sources that carry the pixel's and
+the OTA pair's DC. Those sources run in weak inversion without degeneration, so that the fold node sits one
+V_DSAT under VDD at 1.08 V and 105 C; each column node carries about 0.69 mS of noise conductance (budget
+script at ff_hot), more than the plan's 0.3 mS, which is why the 150 e- stretch row is missed. The noise
+bench's total at every corner and temperature is in the results table above (worst 209.3 e- at ss_cold,
+105 C).
 
 ## Documents
 
