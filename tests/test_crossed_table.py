@@ -105,3 +105,16 @@ def test_folder_without_plan_fails(tmp_path):
     assert done.returncode != 0
     assert "plan.csv is missing" in done.stderr
     assert not output.exists()
+
+
+def test_shortened_summary_is_read(tmp_path):
+    # signoff sim ends a long summary with "and N more"; the figures before it are still read
+    folder = runs_with_plan(tmp_path, "ss_hot,follower,ss_cold,105,1.08")
+    log = folder / "ss_hot" / "follower.log"
+    lines = log.read_text().splitlines()
+    lines[0] = lines[0] + " and 7 more"
+    log.write_text("\n".join(lines) + "\n")
+    output = tmp_path / "crossed.rst"
+    done = generate(folder, output)
+    assert done.returncode == 0, done.stderr
+    assert results(output.read_text())[0][-1] == "completed"

@@ -131,6 +131,8 @@ def read_summary(run, lines):
     if words[0] != run.corner or not same_number(settings.get("temp", ""), run.temp) \
             or not same_number(settings.get("vdd", ""), run.vdd):
         raise CannotRead(f"ran at {label}, not at {run.corner} temp={run.temp} vdd={run.vdd}")
+    # signoff sim shortens a long summary to its first figures and "and N more"
+    text = re.sub(r" and \d+ more$", "", text)
     matches = [FIGURE.match(item) for item in text.split(", ")]
     if not any(matches):
         raise CannotRead(text.split("; see ")[0])
