@@ -133,7 +133,11 @@ Corners beyond the locked three
 
 doc/crossed_corners.rst lists the block benches and the channel's benches at crossings of the corners
 (slow and hot at 1.08 V, fast and cold at 1.32 V, fast and hot at 1.08 V, skewed MOS at both temperature
-ends, passives against the MOS corner), made by `make crossed` outside CI.
+ends, passives against the MOS corner), made by `make crossed` on commit 88993c6 outside CI. Every row is
+met at every crossing except the decay's tracking error at ff, 105 C, 1.08 V: 0.521 %FS against 0.5, with
+gate 8 1.6% low because the column's common mode rises with the diodes' and the high column meets the top
+cascode's V_DSAT. Nonlinearity stays at 0.30 %FS or less, settling at 30.7 ns or less, and the phase
+margins above 80 degrees there.
 
 Limits of this release
 ----------------------

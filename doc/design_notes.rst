@@ -165,6 +165,14 @@ Reset switch on-resistance at ss_cold
   The decay at ss_cold then read 0.18 %FS (run in a copy of the tree), and 0.30 %FS in the whole sign-off
   run with the refresh fix below.
 
+Gate 8 compressed at ff, 1.08 V, 105 C (open)
+  In the crossed-corner runs the decay at ff, 105 C, 1.08 V reads 0.521 %FS: gate 8 (150 mV) is 1.6% low
+  against gates 10 and 12, and the other hot crossings show the same bend at 1.2 to 1.3%. A decay frame
+  lowers both diodes by 50 mV or more (common-mode tail and the reset switches' charge at release), the
+  column's common mode rises with it, and the high column reaches the top cascode's V_DSAT near 0.77 V at
+  1.08 V. Packets without the tail stay within 0.30 %FS there. A DC check with the columns forced to 0.78
+  and 0.34 V shows M10A 9 to 16 mV short at ss and ff, 105 C. Not fixed yet; it stands in signoff/pending.
+
 Frame timing
 ------------
 

@@ -139,7 +139,8 @@ last column come from the runs named in README.md unless a run is named here.
        cascodes 40/0.5 um, the fold node placed one V_DSAT under VDD (RPC), bottom cascodes and fold sinks
        widened and NA lowered (RNC). Pixel and OTA tails at L = 4 um and fold sinks at L = 1 um, so the
        column common mode moves less with the diodes' common mode.
-     - make crossed (doc/crossed_corners.rst); linearity and decay at ss_cold crossed with 105 C; the
+     - make crossed (doc/crossed_corners.rst): linearity at most 0.30 %FS and the decay at most 0.44 %FS
+       at every crossing except the decay at ff, 105 C, 1.08 V (0.521 %FS, in signoff/pending); the
        linearity bench prints the column's highest and lowest node.
    * - 15
      - Every light source raised the diode node, while an n-well/p-substrate diode is discharged.

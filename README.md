@@ -83,8 +83,11 @@ holds part of the early decay on the diode at release (a frozen term, the same f
 exponential); full scale 150 mV is about 73,000 e-. At full scale the pixel tails keep 50 mV (ss_cold) or
 more above 4 kT/q, M1 keeps at least 770 mV of V_DS, and the column stays between 0.36 and 0.80 V.
 
-The crossed corners (slow and hot at 1.08 V, fast and cold at 1.32 V, skewed MOS, passives against the MOS
-corner) are in doc/crossed_corners.rst, made by `make crossed` outside CI.
+The crossed corners (slow and hot at 1.08 V, fast and cold at 1.32 V, fast and hot at 1.08 V, skewed MOS at
+both temperature ends, passives against the MOS corner) are in doc/crossed_corners.rst, made by `make
+crossed` on commit 88993c6 outside CI (72 runs, schematic with the extracted core). Every bench meets every
+row there except the decay at ff, 105 C, 1.08 V, whose tracking error is 0.521 %FS against 0.5; it stands
+in signoff/pending with its cause.
 
 ![A gated frame at tt](doc/frame_tt.png)
 
