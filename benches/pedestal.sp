@@ -3,29 +3,10 @@ pedestal: the held output of a dark frame through the whole channel, follower of
 * the terms of the pedestal are printed beside it: follower offset, share offset at the gates, the column's
 * own CDS and common mode at the samples, and the samplers' charge injection
 
-.include benches/lib/sequencer.spice
-.include benches/lib/photodiode.spice
-.include spice/sh_channel.spice
+.include benches/lib/rig.spice
 
 .param vdd=1.2 vcm_ota=0.55 vcm_cds=0.92 ibias=10u
 .param tf=452.55n
-
-* supplies and references
-vdd vdd_src 0 {vdd}
-rdd vdd_src vdd 0.5
-vcmo vcmo_src 0 {vcm_ota}
-rcmo vcmo_src vcmo 50
-vcmc vcmc_src 0 {vcm_cds}
-rcmc vcmc_src vcmc 50
-ibias vdd ibias {ibias}
-
-* 200 MHz clock, rising through vdd/2 at 2.55 ns + n 5 ns, and reset released at 20 ns
-* The sequencer acts on rising edges only, so the clock falls slowly over the rest of the period. That sets
-* two time-step breakpoints a period instead of four.
-vclk clk_src 0 pwl(0 0 2.5n 0 2.6n {vdd} 7.5n 0) r=2.5n
-rclk clk_src clk 50
-cclk clk 0 5f
-vrstn rstn 0 pwl(0 0 20n 0 20.1n {vdd})
 
 * start across the rising edge at tf, the frame's first clock (k = 0)
 vstart start 0 pwl(0 0 {tf - 2.5n} 0 {tf - 2.4n} {vdd} {tf + 2.5n} {vdd} {tf + 2.6n} 0)
@@ -44,14 +25,6 @@ vil3 il3 0 {vdd}
 vil4 il4 0 0
 vil5 il5 0 0
 vil6 il6 0 {vdd}
-
-xseq clk rstn start gd0 gd1 gd2 gd3 gd4 gd5 il0 il1 il2 il3 il4 il5 il6
-+ laser rst xr srb srt ssb sst clr sh cm1 cm2 clamp valid sh_seq_cosim
-
-xpdj pda pdb 0 pd_junction
-xch pda pdb outp outn rst clamp xr srt srb sst ssb clr sh cm1 cm2 ibias vcmo vcmc vdd 0 sh_channel
-cloadp outp 0 1p
-cloadn outn 0 1p
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(xch.gp) v(xch.gn) v(xch.cola) v(xch.colb) v(xch.rt) v(xch.rb) v(xch.st) v(xch.sb)
