@@ -198,5 +198,5 @@ last column come from the runs named in README.md unless a run is named here.
        a 2 ns step where the figures do not move, a clock that falls slowly between its rising edges,
        XSPICE's trtol back at 7), and the other channel benches take the same clock and trtol. Coverage is
        unchanged: 90 pedestal samples, every corner and temperature of each row.
-     - CI time on a fresh clone, stated in README.md (1,521 s on 8 cores, with the three-corner pedestal and the
+     - CI time on a fresh clone, stated in README.md (1,523 s on 8 cores, with the three-corner pedestal and the
        extracted core).

@@ -35,7 +35,7 @@ column gain.
 ## Results
 
 The figures below are from the whole run `signoff run signoff/shutterhold.toml -j 8` of 2026-12-20 04:36 on
-commit 88993c6 (build/signoff/shutterhold/spec/table.md of that run); the fresh-clone CI run of commit 38499ef
+commit 88993c6 (build/signoff/shutterhold/spec/table.md of that run); the fresh-clone CI run of commit 6e5beea
 gave the same figures. Every channel bench simulates the
 schematic channel (xschem netlists with junction areas and estimated wire loads, kit standard cells as
 drivers, the Icarus sequencer in the loop) with the extracted layouts of sh_cds and sh_bootswitch inside
@@ -108,8 +108,8 @@ Two commands, from a clone, on a machine of this kind (the kit, ngspice, xschem,
 `make frame` prints the decay bench's figures (track_err_pct, the gain per electron, the three gates'
 signals, the gain ratio to a charge packet). `.ci/run` is the CI job: it installs what a fresh machine
 lacks, builds everything, runs `make test`, then `signoff run` on each configuration in signoff/ and prints
-signoff/pending. On this machine (8 cores) the whole of .ci/run took 1,521 s (25.4 minutes) on a fresh clone
-of commit 38499ef with an empty HOME, most of it the sign-off run of signoff/shutterhold.toml (24.6 minutes);
+signoff/pending. On this machine (8 cores) the whole of .ci/run took 1,523 s (25.4 minutes) on a fresh clone
+of commit 6e5beea with an empty HOME, most of it the sign-off run of signoff/shutterhold.toml (24.6 minutes);
 its figures are identical to those in the results table.
 
 `signoff` is a tool this project needs: it judges every row of the specification from the project's own
