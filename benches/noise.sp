@@ -158,6 +158,18 @@ op
 let col_cm_reset_mv = 1e3*(0.5*(v(xch.cola) + v(xch.colb)) - v(vcmo))
 let boost_reset = min(v(xch.xsrt.gate) - v(xch.cola), v(xch.xsrb.gate) - v(xch.colb))/v(vdd)
 print col_cm_reset_mv boost_reset
+
+* reset loop for the model: diode differential per current out of PDA, and the loop's corner
+alter @ipd[acmag]=1
+ac dec 20 100k 10g
+let z_mag = mag(v(pda) - v(pdb))
+let z_loop_ohm = z_mag[0]
+let z_corner = z_loop_ohm/sqrt(2)
+meas ac f_loop when z_mag=z_corner fall=1
+let tau_loop_ns = 1e9/(2*pi*f_loop)
+print z_loop_ohm tau_loop_ns
+alter @ipd[acmag]=0
+
 noise v(xch.rt,xch.rb) ipd dec 20 100k 10g 1
 print all > noise_reset.txt
 
@@ -202,10 +214,19 @@ alter @ipd[acmag]=1
 ac lin 1 200k 200k
 let col_mv_per_fc = real(1e-12*mag(v(xch.st) - v(xch.sb))*2*pi*frequency)
 let a_col = real(mag(v(xch.st) - v(xch.sb))/mag(v(pda) - v(pdb)))
+let a_col_real = real((v(xch.st) - v(xch.sb))/(v(pda) - v(pdb)))
 let pdb_follow = real(v(pdb)/v(pda))
 let c_node_ff = real(1e15*imag(1/v(pda))/(2*pi*frequency))
 let c_in_ff = c_node_ff - 1e15*@c.xpdj.cja[capacitance]
-print col_mv_per_fc a_col pdb_follow c_node_ff c_in_ff
+print col_mv_per_fc a_col a_col_real pdb_follow c_node_ff c_in_ff
+
+* the column's corner for a charge into PDA, for the model
+ac dec 20 100k 10g
+let q_gain = mag(v(xch.st) - v(xch.sb))*2*pi*real(frequency)
+let q_corner = q_gain[0]/sqrt(2)
+meas ac f_col when q_gain=q_corner fall=1
+let tau_col_ns = 1e9/(2*pi*f_col)
+print tau_col_ns
 alter @ipd[acmag]=0
 
 noise v(xch.st,xch.sb) ipd dec 20 100k 10g 1
@@ -240,6 +261,19 @@ alter @igp[acmag]=0
 
 noise v(outp,outn) ipd dec 20 100k 10g 1
 print all > noise_hold.txt
+
+* clamp, for the model: diodes and columns tied to VCMO, reset loop closed
+alter @eclamp[gain]=1
+op
+alter @ipd[acmag]=1
+ac dec 20 100k 10g
+let zc_mag = mag(v(pda) - v(pdb))
+let z_clamp_ohm = zc_mag[0]
+let zc_corner = z_clamp_ohm/sqrt(2)
+meas ac f_clamp when zc_mag=zc_corner fall=1
+let tau_clamp_ns = 1e9/(2*pi*f_clamp)
+print z_clamp_ohm tau_clamp_ns
+alter @ipd[acmag]=0
 .endc
 
 .end

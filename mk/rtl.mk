@@ -13,7 +13,7 @@ $(COSIM_VVP): $(RTL_SOURCES) rtl/sh_sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s sh_sequencer_cosim -o $@ $^
 
-$(TB_VVP): $(RTL_SOURCES) tb/sh_sequencer_tb.sv
+$(TB_VVP): $(RTL_SOURCES) tb/sh_frame_reference.sv tb/sh_sequencer_tb.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s sh_sequencer_tb -o $@ $^
 

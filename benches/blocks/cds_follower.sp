@@ -9,11 +9,14 @@ xmb VBN VBN VSS VSS sg13_lv_nmos w=12u l=4u ng=2 m=1 as=3.48e-12 ad=2.28e-12 ps=
 .ends
 
 * column nodes through 5 kOhm
-* frames 425 ns apart: no signal, +0.38 V, -0.38 V, then C_R at +0.2 V and C_S at -0.3 V for the lone shares
+* frames 425 ns apart: no signal, +0.38 V, -0.38 V, then C_R at +0.2 V and C_S at -0.3 V for the lone shares,
+* and from 2000 ns a +0.38 V frame held for 2 us
 vcola acol 0 pwl(0 0.55 600n 0.55 600.1n 0.74 849n 0.74 849.1n 0.55 1025n 0.55 1025.1n 0.36
-+ 1200n 0.36 1200.1n 0.65 1402n 0.65 1402.1n 0.40)
++ 1200n 0.36 1200.1n 0.65 1402n 0.65 1402.1n 0.40
++ 2000n 0.40 2000.1n 0.55 2175n 0.55 2175.1n 0.74)
 vcolb bcol 0 pwl(0 0.55 600n 0.55 600.1n 0.36 849n 0.36 849.1n 0.55 1025n 0.55 1025.1n 0.74
-+ 1200n 0.74 1200.1n 0.45 1402n 0.45 1402.1n 0.70)
++ 1200n 0.74 1200.1n 0.45 1402n 0.45 1402.1n 0.70
++ 2000n 0.70 2000.1n 0.55 2175n 0.55 2175.1n 0.36)
 rca acol cola 5k
 rcb bcol colb 5k
 
@@ -24,27 +27,34 @@ vshr p_shr 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 270n 0 270.1n {vdd} 420n {vdd}
 + 420.1n 0 425n 0 425.1n {vdd} 445n {vdd} 445.1n 0 695n 0
 + 695.1n {vdd} 845n {vdd} 845.1n 0 850n 0 850.1n {vdd} 870n {vdd} 870.1n 0
 + 1120n 0 1120.1n {vdd} 1270n {vdd} 1270.1n 0 1275n 0 1275.1n {vdd} 1295n {vdd} 1295.1n 0
-+ 1545n 0 1545.1n {vdd} 1695n {vdd} 1695.1n 0)
++ 1545n 0 1545.1n {vdd} 1695n {vdd} 1695.1n 0
++ 2000n 0 2000.1n {vdd} 2020n {vdd} 2020.1n 0 2270n 0 2270.1n {vdd})
 vshs p_shs 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 270n 0 270.1n {vdd} 420n {vdd}
 + 420.1n 0 425n 0 425.1n {vdd} 445n {vdd} 445.1n 0 695n 0
 + 695.1n {vdd} 845n {vdd} 845.1n 0 850n 0 850.1n {vdd} 870n {vdd} 870.1n 0
 + 1120n 0 1120.1n {vdd} 1270n {vdd} 1270.1n 0 1275n 0 1275.1n {vdd} 1295n {vdd} 1295.1n 0
-+ 1845n 0 1845.1n {vdd} 1995n {vdd} 1995.1n 0)
++ 1845n 0 1845.1n {vdd} 1995n {vdd} 1995.1n 0
++ 2000n 0 2000.1n {vdd} 2020n {vdd} 2020.1n 0 2270n 0 2270.1n {vdd})
 vclr p_clr 0 pwl(0 {vdd} 265n {vdd} 265.1n 0 425n 0 425.1n {vdd} 690n {vdd}
 + 690.1n 0 850n 0 850.1n {vdd} 1115n {vdd} 1115.1n 0 1275n 0 1275.1n {vdd} 1540n {vdd} 1540.1n 0
-+ 1700n 0 1700.1n {vdd} 1840n {vdd} 1840.1n 0)
++ 1700n 0 1700.1n {vdd} 1840n {vdd} 1840.1n 0
++ 2000n 0 2000.1n {vdd} 2265n {vdd} 2265.1n 0)
 vsrt p_srt 0 pwl(0 0 25n 0 25.1n {vdd} 125n {vdd} 125.1n 0 450n 0
 + 450.1n {vdd} 550n {vdd} 550.1n 0 875n 0 875.1n {vdd} 975n {vdd} 975.1n 0
-+ 1300n 0 1300.1n {vdd} 1400n {vdd} 1400.1n 0)
++ 1300n 0 1300.1n {vdd} 1400n {vdd} 1400.1n 0
++ 2025n 0 2025.1n {vdd} 2125n {vdd} 2125.1n 0)
 vsrb p_srb 0 pwl(0 0 25n 0 25.1n {vdd} 120n {vdd} 120.1n 0 450n 0
 + 450.1n {vdd} 545n {vdd} 545.1n 0 875n 0 875.1n {vdd} 970n {vdd} 970.1n 0
-+ 1300n 0 1300.1n {vdd} 1395n {vdd} 1395.1n 0)
++ 1300n 0 1300.1n {vdd} 1395n {vdd} 1395.1n 0
++ 2025n 0 2025.1n {vdd} 2120n {vdd} 2120.1n 0)
 vsst p_sst 0 pwl(0 0 130n 0 130.1n {vdd} 255n {vdd} 255.1n 0 555n 0
 + 555.1n {vdd} 680n {vdd} 680.1n 0 980n 0 980.1n {vdd} 1105n {vdd} 1105.1n 0
-+ 1405n 0 1405.1n {vdd} 1530n {vdd} 1530.1n 0)
++ 1405n 0 1405.1n {vdd} 1530n {vdd} 1530.1n 0
++ 2130n 0 2130.1n {vdd} 2255n {vdd} 2255.1n 0)
 vssb p_ssb 0 pwl(0 0 130n 0 130.1n {vdd} 250n {vdd} 250.1n 0 555n 0
 + 555.1n {vdd} 675n {vdd} 675.1n 0 980n 0 980.1n {vdd} 1100n {vdd} 1100.1n 0
-+ 1405n 0 1405.1n {vdd} 1525n {vdd} 1525.1n 0)
++ 1405n 0 1405.1n {vdd} 1525n {vdd} 1525.1n 0
++ 2130n 0 2130.1n {vdd} 2250n {vdd} 2250.1n 0)
 xbsrt ck_srt p_srt vdd 0 sg13g2_buf_4
 xbsrb ck_srb p_srb vdd 0 sg13g2_buf_4
 xbsst ck_sst p_sst vdd 0 sg13g2_buf_4
@@ -70,7 +80,7 @@ cloadn outn 0 1p
 .control
 set num_threads=1
 save vdd cola colb gp gn outp outn p_shr rt rb st sb
-tran 10p 2000n 0 0.5n
+tran 10p 4420n 0 0.5n
 
 * sampled column differentials and held values, frames 1 (no signal), 2 (+0.38 V) and 3 (-0.38 V)
 meas tran col_r1 find v(cola) at=115n
@@ -166,5 +176,13 @@ let t01_ns = (t01 - tsh)*1e9
 let t001_ns = (t001 - tsh)*1e9
 echo "t01_ns = $&t01_ns"
 echo "t001_ns = $&t001_ns"
+
+* hold droop of frame 5 over 2 us, from 145 ns after its share
+meas tran vd_hold0 find vd at=2415n
+meas tran vd_hold1 find vd at=4415n
+let held_mv = vd_hold0*1e3
+let droop_mv = (vd_hold0 - vd_hold1)*1e3
+echo "held_mv = $&held_mv"
+echo "droop_mv = $&droop_mv"
 .endc
 .end
