@@ -11,6 +11,7 @@ include mk/budget.mk
 include mk/layout.mk
 include mk/crossed.mk
 include mk/model.mk
+include mk/flow.mk
 
 all: netlists rtl layout
 
