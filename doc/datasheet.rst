@@ -1,120 +1,560 @@
-shutterhold datasheet
-=====================
+shutterhold
+===========
 
-shutterhold is one column channel of a time-gated fluorescence-lifetime imager: a differential pixel
-transconductor with active reset, a folded-cascode OTA as the column transimpedance, four bootstrapped
-samplers, an analog CDS share network and a differential source follower into 1 pF, on IHP SG13G2 at
-1.08 to 1.32 V and -40 to 105 C. A SystemVerilog sequencer runs each frame at 200 MHz. The channel serves
-an n-well/p-substrate photodiode pair of 200 fF a node, whose photocurrent discharges the node.
+shutterhold is one column channel of a time-gated fluorescence-lifetime imager on IHP SG13G2 (sg13_lv
+devices, 1.2 V core, 1.08 to 1.32 V and -40 to 105 C). It reads a pair of n-well/p-substrate photodiodes of
+200 fF a node, whose photocurrent discharges the node, and holds half of signal minus reset, differentially,
+on a follower that drives the next converter's 1 pF inputs. A SystemVerilog sequencer runs each frame at
+200 MHz. Its main figure is the readout noise referred to the diode node: 209 e- rms at the worst corner
+against 250 e-.
 
-Every figure below names its view and its run. "Schematic, extracted core" is the schematic channel with
-the extracted layouts of sh_cds and sh_bootswitch inside it; "extracted" is a drawn cell's own
-configuration. Unless another run is named, figures are from `signoff run signoff/shutterhold.toml -j 8`
-of 2026-12-20 04:36 on commit 88993c6 and from `signoff run` of signoff/sh_cds.toml and
-signoff/sh_bootswitch.toml on the same tree. None is from the model, which is not built yet.
+Every figure below carries its view and its run. "Schematic, extracted core" is the schematic channel
+(xschem netlists with junction areas and estimated wire loads, kit standard cells as drivers, the Icarus
+sequencer in the loop) with the extracted layouts of sh_cds and sh_bootswitch inside it. "Extracted" is a
+drawn cell alone, in its own configuration. "Model" is the real-number model (model/sh_channel_model.sv)
+with parameters from block runs at the same corner. Unless another run is named, figures come from
+`signoff run signoff/shutterhold.toml -j 8` on commit 378de16 ("the sign-off run" below) and from
+`signoff run` of signoff/sh_cds.toml and signoff/sh_bootswitch.toml on the same tree.
+
+Design
+------
+
+The pixel transconductor is a source-degenerated pair (M1A/B 20/1 um, rppd 8 kOhm between the sources).
+Its drains join the folding nodes of a folded-cascode OTA whose input stage is a copy of the pixel's, so the
+column gain is a ratio of two matched transconductors times a ratio of capacitors (C_F 25 fF, C_A 113 fF),
+and their curvature cancels. While the laser fires, each diode is held in active reset through the pixel's
+own feedback switch M3 to its own OTA output. The reset level is sampled on C_R in that loop ten clocks
+before the laser, and a clamp ties the diodes and the OTA outputs to VCMO from the laser marker until two
+clocks before release. After the gated integration the signal is sampled on C_S. Four bootstrapped NMOS
+switches do the sampling. C_R and C_S then share antiparallel across the follower's gates, which leaves
+half their difference there, and the plates' unequal parasitics cancel to first order. This active reset
+with the floating antiparallel share follows A 0.18-um CMOS Array Sensor for Integrated Time-Resolved
+Fluorescence Detection, Section III.A and III.B.
+
+.. list-table:: Signal chain at tt, 1.2 V, 27 C
+   :header-rows: 1
+
+   * - Stage
+     - Relation
+     - Value
+     - View and run
+   * - Diode node
+     - junction capacitor plus the pixel's input (Miller term included)
+     - 200 fF, of which 58.8 fF is the pixel's
+     - noise deck's integrate state, model bench
+   * - Column
+     - A_q = A_col (1 - f) / C_PD, f the share of a PDA step that PDB follows
+     - A_col -7.44 V/V, f 0.063, A_q 34.86 mV/fC
+     - noise deck, model bench; the transistor frame reads 34.86 mV/fC
+   * - Share
+     - V_G = k_sh (V_S - V_R), samplers included
+     - k_sh 0.413
+     - benches/blocks/cds_follower.sp, model bench
+   * - Follower
+     - V_out = A_sf V_G
+     - A_sf 0.878
+     - the same block bench
+   * - Conversion gain
+     - A_q k_sh A_sf q, for a charge packet after release
+     - 2.045 uV/e- (transistors), 2.028 uV/e- (model)
+     - model bench, schematic with extracted core and model
+
+Ports
+-----
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Contents
+   * - sh_pixel_gm
+     - PDA PDB DA DB COLA COLB RST CLAMP VCL VBN VSS
+     - M1A/B 20/1 um at 15 uA with RDEG 8 kOhm between the sources and 15 uA tails (80/4 um); reset switches M3A/B (4/0.3 um) to the OTA outputs; clamps M5A/B (diodes) and M6A/B (OTA outputs) to VCL
+   * - sh_tia
+     - COLA COLB FA FB VCMO VICM XR CM1 CM2 VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS
+     - folded-cascode OTA whose folding nodes FA/FB take the pixel's drains; weak-inversion fold sources M5/M9 (96/1 um) and top cascodes M10 (40/0.5 um); input pair copies the pixel's; C_F 25 fF, C_A 113 fF; SC-CMFB with 50 fF sense and 25 fF refresh caps
+   * - sh_bootswitch
+     - IN OUT CLK VDD VSS
+     - 1.5/0.13 um NMOS with its own 0.2 pF boost capacitor; drawn (layout/sh_bootswitch.tcl)
+   * - sh_cds
+     - RT RB ST SB GP GN SHRB SHSB CLRB VCMC VDD VSS
+     - C_R and C_S 0.2 pF as 4 + 4 common-centroid units with 16 dummies, 50 fF share caps, PMOS share switches with their own lines for C_R (SHRB) and C_S (SHSB), PMOS clear switches (CLRB); all three lines active low; drawn (layout/sh_cds.tcl)
+   * - sh_follower
+     - GP GN OUTP OUTN VBN VSS VDD
+     - NMOS followers 30/2 um and sinks 30/4 um at 25 uA
+   * - sh_bias
+     - IBIAS VCMO VBNPIX VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS
+     - mirrors from the bench's 10 uA, cascode biases and the replica column that sets the CMFB reference
+   * - sh_channel (SPICE)
+     - PDA PDB OUTP OUTN RST CLAMP XR SRT SRB SST SSB CLR SH CM1 CM2 IBIAS VCMO VCMC VDD VSS
+     - the cells above with sg13g2_stdcell drivers on every control input; SH drives both share lines through their own inverters
+   * - sh_sequencer (SystemVerilog)
+     - clk rst_n start gate_delay[5:0] int_len[6:0] → laser rst xr sr_b sr_t ss_b ss_t clr sh cm1 cm2 clamp valid
+     - frame table below, 200 MHz
+
+
+Besides its signal ports, sh_pixel_gm brings out its drains DA/DB, which join the OTA's folding nodes
+FA/FB, and the clamp's control and level (CLAMP, VCL). sh_cds has separate share lines for C_R and C_S, so
+that a later digital-CDS mode can share one capacitor alone. SHRB, SHSB and CLRB are active low, for the
+PMOS switches of sh_cds. The channel ties the OTA's V_ICM to VCMO, the diodes' own reset level.
+
+sh_channel (spice/sh_channel.spice) holds the six leaf cells with kit standard-cell drivers on every
+control input. The sequencer's outputs drive its control inputs one for one.
+
+.. list-table:: sh_channel
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - PDA, PDB
+     - in
+     - photodiode nodes (n-well cathodes); each totals 200 fF with the pixel's input
+   * - OUTP, OUTN
+     - out
+     - held output, differential, into the converter's 1 pF each
+   * - RST
+     - in
+     - reset switches M3A/B closed (active reset) while high
+   * - CLAMP
+     - in
+     - diodes and OTA outputs tied to VCMO while high
+   * - XR
+     - in
+     - OTA inputs reset to VCMO while high
+   * - SRT, SRB, SST, SSB
+     - in
+     - samplers of C_R and C_S, top and bottom plates, tracking while high
+   * - CLR
+     - in
+     - share nodes GP and GN cleared to VCMC while high
+   * - SH
+     - in
+     - C_R and C_S shared onto GP and GN while high (two share lines inside, driven together)
+   * - CM1, CM2
+     - in
+     - the switched-capacitor CMFB's refresh phases
+   * - IBIAS
+     - in
+     - 10 uA into the channel, the reference of every bias
+   * - VCMO
+     - in
+     - 0.55 V, the OTA's output common mode and the diodes' reset level
+   * - VCMC
+     - in
+     - 0.92 V, the share capacitors' common mode
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+
+.. list-table:: sh_sequencer (rtl/sh_sequencer.sv)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - 200 MHz clock; asynchronous reset, active low
+   * - start
+     - in
+     - starts a frame on the next rising edge when no frame runs; ignored during a frame
+   * - gate_delay[5:0]
+     - in
+     - D, clocks from the laser marker to release; raised to 8 if lower
+   * - int_len[6:0]
+     - in
+     - L, clocks from release to the signal sample; raised to 76 if lower
+   * - laser, rst, xr, sr_b, sr_t, ss_b, ss_t, clr, sh, cm1, cm2, clamp
+     - out
+     - the channel's controls, each from a flop
+   * - valid
+     - out
+     - the held output may be converted
+
+Timing
+------
+
+.. list-table:: Frame, in clocks of 5 ns from the rising edge that takes start
+   :header-rows: 1
+
+   * - Clock
+     - Event
+   * - 0 to 3
+     - SH and CLR on (both capacitors emptied into VCMC), RST and XR on
+   * - 1 to 18
+     - CM1 (k = 1, 5, ..., 17) and CM2 (k = 3, 7, ..., 15) refresh the CMFB; the phase restarts with each frame
+   * - 4, 5
+     - SH off, then SR_T and SR_B close on C_R
+   * - 24, 25
+     - reset sample: SR_B opens, then SR_T
+   * - 26
+     - SS_T and SS_B close on C_S
+   * - 35
+     - laser marker; CLAMP on
+   * - 33 + D
+     - CLAMP off
+   * - 35 + D
+     - release (RST off), D = 8 to 63
+   * - S = 35 + D + L
+     - signal sample: SS_B opens, SS_T a clock later; L = 76 to 127
+   * - S + 2, S + 3
+     - CLR off, then SH on (share and hold)
+   * - S + 13 to S + 22
+     - valid
+
+A frame occupies clocks 0 to S + 22, and the next can start two clocks later. After a full-scale packet the
+column settles with a time constant of 50 ns at ss, 1.08 V, 105 C and comes within 0.1% of its step 71
+clocks after release (probe frame, schematic), so 76 clocks is the shortest integration for a settled
+column, and the sequencer raises a shorter int_len to it.
 
 Characteristics
 ---------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 26 16 20 38
 
    * - Parameter
      - Typical (tt, 1.2 V, 27 C)
      - Worst over the corners run
-     - Conditions and view
-   * - Readout noise, diode reset excluded, referred to 200 fF (.noise estimate)
+     - Conditions, view and run
+   * - Readout noise, diode reset excluded, referred to 200 fF
      - 189.1 e- rms
-     - 209.3 e- rms (ss_cold at 105 C)
-     - noise bench, tt, ss_cold, ff_hot, each at -40 and 105 C; schematic, extracted core
+     - 209.3 e- rms (ss_cold at 105 C); limit 250
+     - .noise estimate of frozen frame states at tt, ss_cold and ff_hot, each at -40 and 105 C; schematic,
+       extracted core; the sign-off run
    * - Conversion gain, charge packet after release
-     - 2.05 uV/e-
-     - 2.01 to 2.09 uV/e-
-     - decay bench; schematic, extracted core
-   * - Gain of a gated 10 ns decay against a charge packet
-     - 1.23
-     - 1.22 to 1.28
-     - decay bench; the reset loop's frozen term, the same for every gate of a single exponential
+     - 2.045 uV/e-
+     - 2.011 (ss_cold) to 2.089 (ff_hot)
+     - model bench's transistor frame; schematic, extracted core; the sign-off run
    * - Full scale
-     - +-150 mV differential, about 73,000 e-
+     - +-150 mV differential, 73,300 e- (11.7 fC)
      -
+     - from the conversion gain
+   * - Gain of a gated 10 ns decay against a charge packet
+     - 1.233
+     - 1.219 (ss_cold) to 1.274 (ff_hot)
+     - model bench's transistor frame, gate delay 8; the reset loop's frozen term, the same for every gate
+       of a single exponential; schematic, extracted core
+   * - The same at 3 ns, light 22 ns after the laser marker
+     - 3.650
      -
-   * - Tracking of a gated decay at gate delays 8, 10, 12 after dark subtraction and a fitted gain
+     - `make model-short`, tt; schematic, extracted core. The model predicts 3.473
+   * - Tracking of a gated decay at gate delays 8, 10, 12, after dark subtraction and a fitted gain
      - 0.28 %FS
-     - 0.30 %FS (ss_cold); 0.29 at ff_hot
-     - decay bench, full-scale frame first; schematic, extracted core
-   * - Nonlinearity over exactly +-150 mV at the output
+     - 0.30 %FS (ss_cold); limit 0.5
+     - decay bench, full-scale frame first; schematic, extracted core; the sign-off run
+   * - Nonlinearity over exactly +-150 mV held
      - 0.14 %FS
-     - 0.18 %FS (ss_cold)
-     - linearity bench, ten packets scaled per corner; schematic, extracted core
-   * - Held output settling after the share, 0.1% of a 150 mV step
+     - 0.18 %FS (ss_cold); limit 0.5
+     - linearity bench, ten packets scaled per corner; schematic, extracted core; the sign-off run
+   * - Held output settling, 0.1% of a 150 mV step
      - 21.1 ns at -40 C, 30.4 ns at 105 C
-     - 30.4 ns (tt and ss_cold at 105 C)
-     - settle bench, step held at 150 mV within 2%; schematic, extracted core
+     - 30.4 ns (tt and ss_cold at 105 C); limit 50
+     - settle bench, timed from the SH input's 50% point; schematic, extracted core; the sign-off run
    * - Held output settling, 0.01% of 150 mV
      - 32.4 ns
-     - 38.6 ns (ff_hot)
-     - settle bench, at each corner's own temperature
-   * - Shortest integration for a settled column (int_len floor)
+     - 40.2 ns (ss_cold at 105 C)
+     - settle bench; stretch row, limit 50
+   * - Shortest integration for a settled column
      - 76 clocks (380 ns)
      -
-     - column within 0.1% of a full-scale step 71 clocks after release at ss, 1.08 V, 105 C (probe frame,
-       schematic); the sequencer raises a shorter int_len to 76
-   * - Hold droop over 2 us
+     - probe frame at ss, 1.08 V, 105 C, schematic
+   * - Hold droop over 2 us, +-150 mV held
      -
-     - 0.29 mV
-     - droop bench, ff_hot, 105 C, +-150 mV held; schematic, extracted core
+     - 0.29 mV (ff_hot, 105 C); limit 1
+     - droop bench; schematic, extracted core; the sign-off run
    * - CDS pedestal at the output, follower offset included, untrimmed
      - mean -0.85 mV, sigma 1.26 mV
-     - mean - 3 sigma -4.64 mV (ff_hot)
+     - mean - 3 sigma -4.64 mV (ff_hot); limit 6
      - pedestal bench, 30 mismatch samples at each of tt, ss_cold, ff_hot; schematic, extracted core
    * - Follower sink V_DS - V_DSAT over the swing
      -
-     - 237 mV (ss_cold)
-     - follower bench, gates 0.72 to 0.97 V; schematic
+     - 237 mV (ss_cold); limit 0
+     - follower bench, gates 0.72 to 0.97 V; schematic; the sign-off run
    * - Supply current
      - 0.205 mA
      -
-     - power bench, two frames with light; schematic, extracted core
+     - power bench, two frames with light; schematic, extracted core; limit 1.2 mA
    * - Phase margins: OTA, its common mode, the reset loop
-     - 89.1 to 89.5, 96.0 to 96.4, 84.4 to 85.4 deg (-40 and 105 C)
-     - 88.3, 95.5, 80.9 deg
+     - 89.1, 96.0, 84.4 deg or more
+     - 88.3, 95.5, 80.9 deg; limits 55, 55, 45
      - stability bench with the hold load, at -40 and 105 C; schematic, extracted core
+   * - Start-up from a supply ramp, every capacitor discharged
+     - started
+     - started at every corner
+     - startup bench; schematic, extracted core
    * - Share gain k_sh of the drawn sh_cds
      - 0.4223
-     - 0.4170 (ff_hot)
-     - signoff/sh_cds.toml, extracted
+     - 0.4170 (ff_hot); 0.40 to 0.48
+     - signoff/sh_cds.toml; extracted
    * - Sampler tracking error of the drawn sh_bootswitch
      - 5.16 mV
-     - 5.57 mV (ss_cold)
-     - signoff/sh_bootswitch.toml, 0.36 to 0.74 V onto 0.2 pF, extracted
+     - 5.57 mV (ss_cold); limit 7
+     - signoff/sh_bootswitch.toml, 0.36 to 0.74 V onto 0.2 pF; extracted
 
-The pedestal's sigma comes mostly from the column's own CDS difference (sigma 2.8 mV at the columns,
-about 1.0 mV at the output through k_sh and A_sf) and from the follower's offset (sigma 0.68 mV). The
-samplers' charge injection is about 1.3 to 2.0 mV on each capacitor with a sigma under 0.2 mV, and
-cancels between C_R and C_S.
+The pedestal's sigma comes mostly from the column's own CDS difference (sigma 2.9 mV at the columns, about
+1.1 mV at the output through k_sh and A_sf) and from the follower's offset (sigma 0.68 mV), by the terms
+that the pedestal bench prints per sample. The samplers' charge injection is 1.3 to 2.0 mV on each
+capacitor with a sigma under 0.2 mV, and cancels between C_R and C_S.
+
+Noise budget
+~~~~~~~~~~~~
+
+budget/budget.py sums the thermal and kT/C terms by hand formula at each corner's operating point (A 0.18-um
+CMOS Array Sensor for Integrated Time-Resolved Fluorescence Detection, Section IV, Eq. 11 to 18) and sets
+each beside the matching term of the noise bench's .noise runs. The table below was written by
+``make budget`` (mk/budget.mk) from the noise bench at the three corners, each at its own temperature (27,
+-40 and 105 C), on the schematic channel with the extracted core, on commit 88993c6; both columns are
+estimates. The hand formulas treat the two CDS samples as independent and open loop, so they err high, and
+their total at ff_hot (264.8 e-) is above the row's 250 e- while the .noise figure there is 198.2 e-. The
+follower term is the one where .noise is higher, since its sinks add to kT/C of the 1 pF load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Term
+     - Estimate (e- rms)
+     - .noise (e- rms)
+     - .noise / estimate
+   * - tt
+     - pixel pair, rppd and tails
+     - 104.5
+     - 62.4
+     - 0.597
+   * - tt
+     - OTA, column sources and CMFB
+     - 212.3
+     - 165.6
+     - 0.780
+   * - tt
+     - kT/C of C_R and C_S
+     - 34.0
+     - 20.5
+     - 0.603
+   * - tt
+     - share and CLR kT/C
+     - 41.4
+     - 30.0
+     - 0.725
+   * - tt
+     - follower and its load
+     - 42.3
+     - 55.8
+     - 1.317
+   * - tt
+     - sum of squares
+     - 246.3
+     - 189.1
+     - 0.768
+   * - ss_cold
+     - pixel pair, rppd and tails
+     - 95.5
+     - 58.1
+     - 0.609
+   * - ss_cold
+     - OTA, column sources and CMFB
+     - 194.4
+     - 153.9
+     - 0.792
+   * - ss_cold
+     - kT/C of C_R and C_S
+     - 29.9
+     - 17.7
+     - 0.592
+   * - ss_cold
+     - share and CLR kT/C
+     - 36.0
+     - 29.3
+     - 0.813
+   * - ss_cold
+     - follower and its load
+     - 38.6
+     - 49.6
+     - 1.286
+   * - ss_cold
+     - sum of squares
+     - 224.9
+     - 175.2
+     - 0.779
+   * - ff_hot
+     - pixel pair, rppd and tails
+     - 112.5
+     - 66.2
+     - 0.589
+   * - ff_hot
+     - OTA, column sources and CMFB
+     - 227.7
+     - 172.1
+     - 0.756
+   * - ff_hot
+     - kT/C of C_R and C_S
+     - 37.7
+     - 23.3
+     - 0.620
+   * - ff_hot
+     - share and CLR kT/C
+     - 46.5
+     - 30.5
+     - 0.655
+   * - ff_hot
+     - follower and its load
+     - 45.3
+     - 61.6
+     - 1.360
+   * - ff_hot
+     - sum of squares
+     - 264.8
+     - 198.2
+     - 0.748
+
+
+The largest term at every corner is the OTA's, with the column and fold sources that carry the pixel's and
+the OTA pair's DC. Those sources run in weak inversion without degeneration, so that the fold node sits one
+V_DSAT under VDD at 1.08 V and 105 C; each column node carries about 0.69 mS of noise conductance (budget
+script at ff_hot), more than the 0.3 mS that a 130 e- OTA term allows, which is why the 150 e- stretch row is missed. The noise
+bench's total at every corner and temperature is in the characteristics above (worst 209.3 e- at
+ss_cold, 105 C).
 
 .. image:: frame_tt.png
 
-One frame at gate delay 8 after a dark frame (tt, schematic with the extracted core, doc/plots/frame.py
-through `make plots`).
+A frame at gate delay 8 after a dark frame: diodes, columns, share nodes, held output and controls (decay
+bench at tt, schematic with the extracted core; doc/plots/frame.py).
 
-Operation
----------
+.. image:: noise_terms.png
 
-Each frame follows the sequencer's table in the README. The diodes are held in active reset through the
-pixel's feedback switches M3A/B until release; the reset level is sampled on C_R ten clocks before the
-laser, after the CMFB's last refresh pulse; from the laser until two clocks before release, clamp
-switches tie the diodes and the OTA outputs to VCMO, so the excitation and the early decay never reach
-the reset loop; the signal sample on C_S ends the gated integration, at least 76 clocks after release;
-the share then connects C_S and C_R antiparallel across the follower's gates. C_R and C_S have their own
-share lines, driven together.
+Readout noise by term at each corner and temperature (noise bench, .noise estimate, schematic with the
+extracted core; doc/plots/noise_terms.py).
 
-The pixel's drains join the OTA's folding nodes and its input stage is copied in the OTA, with C_A + C_F
-equal to the diode's junction capacitance. The column gain is then the ratio of two matched
-transconductors times a ratio of capacitors, so its curvature cancels. The fold sources run in weak
-inversion without degeneration, so the fold node sits one V_DSAT (0.17 V) under VDD and the columns can
-swing from 0.36 to 0.80 V at 1.08 V and 105 C.
+.. image:: linearity_residual.png
+
+Residual of the held output against a straight line over +-150 mV (linearity bench, schematic with the
+extracted core; doc/plots/linearity_residual.py).
+
+.. image:: settling.png
+
+Error of the held output after the share edge, against its final value (settle bench, schematic with the
+extracted core; doc/plots/settling.py).
+
+.. image:: phase_margins.png
+
+Phase margins of the three loops by corner and temperature (stability bench, schematic with the extracted
+core; doc/plots/phase_margins.py).
+
+Model
+-----
+
+model/sh_channel_model.sv is a real-number model of the channel, driven by the sequencer's outputs and by
+the charge drawn from each diode node. While the clamp is on, the diode differential relaxes to -Z_clamp I
+with tau_clamp; in reset it relaxes to -Z_loop I with tau_loop; after release it integrates -(1 - f) I /
+C_PD. The column follows the diode in reset and relaxes to A_col times it after release, with tau_col. The
+bottom plates' opening samples the column on C_R and C_S, the share leaves k_sh (V_S - V_R) plus the
+pedestal on the gates, the gates droop with tau_droop, and the output relaxes to A_sf times them with
+tau_out. Noise (NOISE_E, referred to C_PD) is drawn once a frame at the signal sample, and the pedestal's
+spread once a channel, both seeded.
+
+model/bench.py takes the parameters at each corner from block runs through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST: the noise deck's frozen states for the pixel and TIA in reset, in the clamp and in
+integration (Z, tau, A_col, f, tau_col, and NOISE_E from its .noise terms), the share and follower block
+bench (k_sh, A_sf, the dark pedestal, tau_out from the time to 0.1%, and the droop of a held output over
+2 us), and 16 mismatched copies of the reset switches' kick and of the follower for the pedestal's spread.
+It then runs the same frames in Icarus and on the transistor channel (model/frame.sp) and compares them.
+No parameter is taken from that frame.
+
+.. list-table:: Model parameters and agreement (model bench, the sign-off run)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Z_loop, tau_loop
+     - 7.89 kOhm, 4.64 ns
+     - 7.96 kOhm, 3.39 ns
+     - 8.74 kOhm, 4.39 ns
+   * - Z_clamp, tau_clamp
+     - 353 Ohm, 0.10 ns
+     - 1348 Ohm, 0.33 ns
+     - 258 Ohm, 0.07 ns
+   * - A_col, f, tau_col
+     - -7.44, 0.063, 41.4 ns
+     - -7.10, 0.055, 41.6 ns
+     - -7.93, 0.075, 44.9 ns
+   * - k_sh, A_sf, tau_out
+     - 0.413, 0.878, 3.17 ns
+     - 0.418, 0.880, 2.55 ns
+     - 0.408, 0.877, 3.94 ns
+   * - Pedestal, its sigma, droop time constant
+     - -0.36 mV, 0.90 mV, 7.7 ms
+     - -0.34 mV, 0.81 mV, 34.9 ms
+     - -0.41 mV, 1.04 mV, 1.0 ms
+   * - NOISE_E
+     - 189.1 e-
+     - 175.2 e-
+     - 198.2 e-
+   * - Conversion gain, model against transistors
+     - 2.028 against 2.045 uV/e-
+     - 1.978 against 2.011 uV/e-
+     - 2.102 against 2.089 uV/e-
+   * - gain_err_pct (row model_gain, at most 3)
+     - 0.86
+     - 1.62
+     - 0.58
+   * - Decay-to-packet ratio at 10 ns, model against transistors
+     - 1.226 against 1.233
+     - 1.232 against 1.219
+     - 1.253 against 1.274
+   * - Decay-to-packet ratio at 3 ns, light 22 ns after the laser marker, model
+     - 3.473 (transistors 3.650, make model-short)
+     - 3.252
+     - 3.688
+
+The model's gain is low at tt and ss_cold mostly because the block bench's k_sh, with its columns driven
+through 5 kOhm, is 0.8% below the share gain in the channel. At 3 ns the model's decay ratio is 4.9% under
+the transistors' (3.473 against 3.650 at tt): its loop is first order, while the clamp hands the diode to
+the loop only 10 ns before release. The pedestal's spread in the model (0.90 mV at tt) leaves out the
+clamp's release kick, and the pedestal row's 1.26 mV stands. doc/model_records.rst holds the records made
+on the model (`make records`): 64 packets over +-150 mV, the gain against lifetimes from 1 to 20 ns, and
+10,000 dark frames against the .noise estimate. The model is linear, so its linearity record checks
+sequencing and scaling only.
+
+The sequencer's bench around the model (tb/sh_sequencer_model_tb.sv) runs 14 frames at gate delays 8 to
+63 and int_len 76 to 127, with the floors and back-to-back frames, checks every output at every cycle
+against the frame table, and checks each held output against the charge that the table's window lets in.
+It found no failure in 29,201 checks, and the held outputs lay within 0.007 %FS of a straight line.
+
+Sequencer layout
+----------------
+
+flow/run.sh takes rtl/sh_sequencer.sv through the stock OpenROAD flow for ihp-sg13g2 (area mapping, the
+slow and fast Liberty corners, a clock tree in clusters of eight) to a routed and filled block, and then
+times each corner alone on the routed design with the flow's extracted parasitics and a 5% derate. The SDC
+gives 1 ns of input and output delay, 15 fF loads and 0.2 ns of setup uncertainty, and times rst_n for
+recovery and removal, which assumes that reset is released in step with clk ahead of the block.
+
+.. list-table:: Routed sequencer (flow bench, CI run)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells (flip-flops)
+     - 623 (39), with 2,834 fill cells
+   * - Core and die
+     - 17,026 um2 at 42% use, 28,281 um2
+   * - Routing and DRC violations (detailed route, and the platform's KLayout deck without its density rules)
+     - 0
+   * - Antenna violations
+     - 0
+   * - Setup and hold slack, slow_1p08V_125C
+     - 0.440 ns, 0.332 ns
+   * - Setup and hold slack, fast_1p32V_m40C
+     - 2.411 ns, 0.110 ns
+
+The density rules of the KLayout deck hold for a chip after its own fill and are left out for the block.
+The worst setup path runs from start through the frame decode into the output flops.
 
 Layout
 ------
@@ -128,20 +568,94 @@ the switch. Both are drawn by Magic Tcl scripts (layout/, `make layout`) and pas
 
 .. image:: sh_bootswitch_layout.png
 
-Corners beyond the locked three
--------------------------------
+Crossed corners
+---------------
 
-doc/crossed_corners.rst lists the block benches and the channel's benches at crossings of the corners
-(slow and hot at 1.08 V, fast and cold at 1.32 V, fast and hot at 1.08 V, skewed MOS at both temperature
-ends, passives against the MOS corner), made by `make crossed` on commit 88993c6 outside CI. Every row is
-met at every crossing except the decay's tracking error at ff, 105 C, 1.08 V: 0.521 %FS against 0.5, with
-gate 8 1.6% low because the column's common mode rises with the diodes' and the high column meets the top
-cascode's V_DSAT. Nonlinearity stays at 0.30 %FS or less, settling at 30.7 ns or less, and the phase
-margins above 80 degrees there.
+`make crossed` runs the block benches and the channel's benches at crossings of the corners, outside CI
+(doc/crossed_corners.rst has every figure). The table gives the main figures of the run on commit 88993c6,
+schematic with the extracted core; the circuit has not changed since.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Decay tracking (%FS)
+     - Nonlinearity (%FS)
+     - Noise (e-)
+     - Settling 0.1% (ns)
+     - Margins OTA / CM / reset (deg)
+     - Sink margin (mV)
+   * - ss, 105 C, 1.08 V
+     - 0.352
+     - 0.294
+     - 209.3
+     - 30.4
+     - 90.4 / 95.6 / 86.0
+     - 220.5
+   * - ff, -40 C, 1.32 V
+     - 0.289
+     - 0.124
+     - 167.3
+     - 21.1
+     - 88.3 / 97.3 / 82.3
+     - 312.8
+   * - ff, 105 C, 1.08 V
+     - 0.521 (missed)
+     - 0.279
+     - 195.0
+     - 30.4
+     - 89.0 / 96.5 / 81.2
+     - 292.4
+   * - sf, -40 C, 1.08 V
+     - 0.299
+     - 0.165
+     - 172.4
+     - 21.6
+     - 89.6 / 96.5 / 84.2
+     - 255.2
+   * - sf, 105 C, 1.08 V
+     - 0.384
+     - 0.252
+     - 206.4
+     - 30.7
+     - 90.1 / 96.5 / 84.6
+     - 238.8
+   * - fs, -40 C, 1.08 V
+     - 0.274
+     - 0.148
+     - 168.5
+     - 20.9
+     - 89.1 / 96.7 / 84.0
+     - 290.8
+   * - fs, 105 C, 1.08 V
+     - 0.443
+     - 0.297
+     - 200.8
+     - 30.1
+     - 89.5 / 96.1 / 83.5
+     - 274.7
+   * - ss MOS, bcs passives, -40 C, 1.08 V
+     - 0.346
+     - 0.184
+     - 170.2
+     - 21.8
+     - 89.6 / 97.3 / 81.5
+     - 237.0
+   * - ff MOS, wcs passives, 105 C, 1.32 V
+     - 0.200
+     - 0.115
+     - 204.2
+     - 29.5
+     - 88.9 / 95.5 / 83.8
+     - 298.1
+
+The one miss is the decay at ff, 105 C, 1.08 V: gate 8 reads 1.6% low against gates 10 and 12, because the
+column's common mode rises with the diodes' and the high column meets the top cascode's V_DSAT.
 
 Limits of this release
 ----------------------
 
-signoff/pending lists what is not met or not built: the real-number model and its agreement row, the
-sequencer's bench around the model and its OpenROAD flow, and the circuit fault that must move a model
-figure. The readout noise stretch row (150 e- at tt) is missed at 189 e-.
+The readout noise stretch row (150 e- at tt) is missed at 189 e-: the fold sources run in weak inversion
+without degeneration for headroom, about 0.69 mS of noise conductance per column node. The crossed decay
+at ff, 105 C, 1.08 V misses the function rows by 0.021 %FS. signoff/pending lists both with everything else
+that is open.

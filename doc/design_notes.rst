@@ -252,3 +252,127 @@ Phase margin method
 
   The two methods agree within 0.2 degrees in margin and 2.5% in crossover. All three loops are near
   single-pole at crossover, so the 45 and 60 degree cases carry the check of loops closer to instability.
+
+Model and the benches around it
+-------------------------------
+
+The entries below are from the model bench (`signoff sim signoff/shutterhold.toml model`), the sequencer's
+bench around the model and runs on copies of the project, on the schematic channel with the extracted core.
+
+Model frames compared with noise in them
+  The first model bench at tt compared a model whose signal sample carried its seeded noise draw (189 e-,
+  about 0.38 mV at the output) with a noiseless transient, so the dark and packet frames each moved by a
+  random 0.4 mV and the gain error read 1.10% where the noiseless model gives 0.86%. Fix: the model has a
+  NOISY parameter, and the frames that are compared with the transistors, and the sequencer's bench, run it
+  off. The noise record runs it on.
+
+Charge lost between the model's steps
+  The photodiode stimulus first gave currents that the model sampled once a step, so the charge it took
+  depended on where the steps fell: the 10 ns and 3 ns decay frames moved by 0.1% and 0.3% between a 10 ps
+  and a 50 ps update of the currents. Fix: sh_photodiode gives the charge drawn from each node since time
+  zero, in closed form, updated 1 ps ahead of each model step, so every step takes exactly the charge of
+  its interval.
+
+Column gain without its sign
+  The noise deck printed the column's gain per volt of PDA - PDB as a magnitude, so the first model held
+  the output with the wrong sign. The deck now also prints its real part at 200 kHz (a_col_real, -7.43 at
+  tt), and model/params.py takes the sign from it and fails if the gain is not nearly real there.
+
+ngspice crashed on a measure of a complex vector
+  The column's corner was first measured on mag(v) * 2 pi * frequency, which is complex in an AC plot, and
+  ngspice 45 stopped with a segmentation fault in the next `meas`. Fix: real(frequency).
+
+Share gain of the block bench below the channel's
+  The share and follower block bench (benches/blocks/cds_follower.sp, columns through 5 kOhm) gives k_sh =
+  0.4134 at tt, while a probe of the transistor frame gives 0.4167 against the column's CDS difference
+  (samplers 0.984, share 0.4233). The model's gain therefore reads 0.86% low at tt, and 1.6% low at ss_cold.
+  Left as is: the rest of the chain agrees within 0.1% (A_q 34.856 mV/fC from the noise deck against 34.860
+  in the frame, A_sf 0.8784 against 0.8787), and the row's 3% holds at every corner.
+
+Pedestal spread of the model below the pedestal row's
+  The model's pedestal sigma comes from two fixtures in mismatched copies (model/spread.sp): the reset
+  switches' kick on the floating diodes (sigma 0.17 mV differential at tt, 0.46 mV at the output) and the
+  follower's offset (sigma 0.77 mV). Together they give 0.90 mV, against 1.26 mV in the pedestal row's 30
+  samples at tt, whose terms put 2.92 mV of sigma on the column's own CDS difference. The clamp's release
+  kick, which the reset loop absorbs only in part in the two clocks before release, is not in the fixture.
+  Left as an estimate; the pedestal row, not the model, judges the pedestal.
+
+Decay ratio at 3 ns
+  With light 22 ns after the laser marker and a 3 ns lifetime (`make model-short`, tt), the model's
+  decay-to-packet ratio is 3.473 and the transistors' 3.650: the model is 4.9% low, and its frozen term
+  (2.473 against 2.650) 6.7% low. At 10 ns the two agree within 0.6% (1.2262 against 1.2326). The model's
+  loop is first order with the corner of the AC run, while the clamp hands the diode to the loop only 10 ns
+  before release, so at 3 ns the loop's second pole and the clamp's release kick matter. Left as is and
+  recorded.
+
+A halved feedback capacitor lowers the noise
+  On a copy with C_F drawn 4.2 by 2.1 um, the column gain doubles (63.1 mV/fC) and the noise at tt falls to
+  136 e-, under the 150 e- stretch row, since the sampling and follower terms are then referred through
+  twice the gain (noise bench). It halves the full scale in electrons and slows the column to tau_col = 75
+  ns, so the int_len floor would nearly double, and the decay bench's light then drives the column past its
+  swing (track error 0.91 %FS at tt). The model followed it (gain error 0.83% at tt). Not taken; it shows
+  where the stretch row could be reached.
+
+Planted circuit fault for the model
+  The halved C_F above was the first fault planted to move a model figure, and the decay bench caught it.
+  A command fault runs its bench on a clean and on a planted copy, and the decay bench takes over 3 minutes
+  at tt, so it cost CI about 5 minutes. The planted fault is now follower_sink_swapped: the sinks drawn 4/30
+  um in place of 30/4 um carry 0.44 uA, the share and follower block bench's A_sf falls from 0.878 to 0.351
+  and its output never settles to 0.1%, and the droop row at ff_hot reads 115.6 mV (a 21 s bench).
+
+Linear model
+  The model has no term for the transistors' curvature, so its 64-point linearity record reads 0 %FS and
+  checks only the sequencing and scaling. A hand-run deck at tt (the channel with its sequencer at int_len
+  127, a constant current drawing 12 fC out of PDA in one frame and out of PDB in the next, the column's
+  lag taken out with tau_col) gave 34.73 mV/fC and cubic terms that move the column by less than 0.1% at
+  full scale (0.42 V), while the lag correction left 0.37 mV rms of residue. No curvature term was added;
+  the linearity bench measures the channel's curvature.
+
+Redrawn schematics
+------------------
+
+Netlist kept while the cells were redrawn
+  The six leaf cells were redrawn as circuit diagrams and compared, netlist line by line after sorting,
+  with `make netlists` before. Three slips of the drawing showed up there and were fixed before anything
+  else ran: the pixel's source nets SA and SB came out as net1 and net2 because only a wire-load capacitor
+  carried their labels (a label on the wire itself fixed it), sh_bootswitch's MCH had drain and source
+  swapped, and one TIA feedback capacitor was rotated twice and shorted COLB to itself.
+
+xschem drops instances whose symbol it can't find
+  The MOS devices use the project's symbols cells/sh_nmos.sym and cells/sh_pmos.sym, which carry the
+  junction-area format once. xschem started outside the project's root found no symbol and wrote netlists
+  without transistors, with no message. Fix: the Makefile adds the project's root to XSCHEM_LIBRARY_PATH and
+  fails if a netlist has fewer MOS lines than its schematic has MOS instances.
+
+Planted fault on the old drawing
+  tests/faults/follower_sink_gate.patch patched labels of the old drawing and no longer applied; it was
+  written again for the wired follower (the sinks' gate wire replaced by labels GP and GN) and is still
+  caught by the follower row (-286 mV at ss_cold on a copy).
+
+Sequencer through the stock flow
+--------------------------------
+
+The entries below are from flow/run.sh (`make flow`), the stock OpenROAD flow for ihp-sg13g2 at 200 MHz.
+
+Density markers on a block
+  The first run gave 12 markers from the platform's KLayout deck, all density rules (global Activ,
+  GatPoly and Metal1 to Metal5 density, and the 800 um window checks), each over the whole 168 um die.
+  These rules hold for a chip after its own fill, so the script runs the deck with densityRules=false and
+  says so. The larger deck (sg13g2_maximal), run once by hand on the same GDS without density rules, found
+  no marker either.
+
+Speed mapping made the routing slow
+  Synthesis mapped for speed gave 730 cells and 227 repair buffers, and detailed routing took 5 minutes
+  (7.5 minutes in all). Area mapping (ABC_AREA = 1) gives 520 cells, about 2 minutes of routing, and
+  raises the slow corner's setup slack from 0.24 to 0.44 ns.
+
+Critical path through the frame decode
+  The worst setup path runs from the start input through frame_start, the floors on gate_delay and
+  int_len, the adders of the sample clock and the comparators into the output flops: about 3.6 ns of logic
+  at the slow corner, since the decode works on the next-state values in the cycle that takes the inputs.
+  It meets timing with 0.44 ns to spare at the slow corner. Left as is; registering the three inputs would
+  remove the path at the cost of a clock of latency on start.
+
+OpenROAD crash on a fanout count
+  In this OpenROAD build, sta::max_fanout_violation_count with no argument stops OpenROAD with signal 11.
+  flow/figures.tcl uses report_check_types instead.

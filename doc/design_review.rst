@@ -21,61 +21,73 @@ the part it waits for.
      - High
      - M1 20/1 um at 15 uA in weak inversion, tails 40/2 um. The pixel's drains join the OTA's folding
        nodes, so the diodes can reset to the column level (0.55 V) and the sources sit 0.17 to 0.30 V up.
-     - Bench linearity prints tail_vds_min_mv, tail_margin_mv and m1_vds_min_mv (tails at least 95 mV above
-       4 kT/q at ss_cold at full scale); rows nonlinearity (worst 0.053 %FS) and function_corners.
+     - Bench linearity prints tail_vds_min_mv, tail_margin_mv and m1_vds_min_mv (tails at least 50 mV above
+       4 kT/q at ss_cold at full scale); rows nonlinearity (worst 0.177 %FS) and function_corners (worst
+       0.300 %FS), sign-off run on commit 378de16.
    * - 2
      - OTA noise left out the column current sources: 0.9 mS of noise conductance per column node gives
        277 e- at 105 C.
      - High
      - Pixel DC from rppd-degenerated PMOS sources, fold branches at a few uA.
      - Bench noise prints each term beside readout_e; make budget sets the estimates of budget/budget.py
-       beside the .noise terms. Row readout_noise (worst 157 e-, at ss_cold, 105 C).
+       beside the .noise terms. Row readout_noise (worst 209.3 e-, at ss_cold, 105 C, sign-off run on commit
+       378de16).
    * - 3
      - OTA input pair on the column nodes: unity feedback needs a 280 um pair, 1.8 to 3.4 pF per column,
        and a full-scale frame leaves 9 to 37 %FS in the next.
      - High
      - Capacitive feedback with the inputs reset to V_ICM by XR. Beta is 0.12, not 0.5, and the pair copies
        the pixel's (design_notes.rst, column transimpedance).
-     - Bench decay runs a full-scale frame first (at tt the full-scale frame read -149.04 mV and the gate-8
-       frame after the dark frame -149.05 mV); bench stability prints tau_l_ns (at most 4.26 ns).
+     - Bench decay runs a full-scale frame first; bench stability prints tau_l_ns (3.00 to 5.35 ns over the
+       corners at -40 and 105 C, the most at ss_cold and 105 C, sign-off run on commit 378de16).
    * - 4
      - Reset loop about as slow as the decay (tau_L 8 to 14 ns), so the frozen diode error differs by gate.
      - High
      - C_R alone before the reset sample and C_S alone after, OTA pair off the column nodes; the clamp
        leaves the loop only the last few uA.
-     - Bench stability prints tau_l_ns (2.7 to 4.3 ns over the corners and temperatures); rows
-       function_typical and function_corners (met at every corner, worst 0.24 %FS).
+     - Bench stability prints tau_l_ns: 3.00 to 5.35 ns, so above 4.5 ns at ss_cold and 105 C (5.35) and at
+       tt and 105 C (4.61). Rows function_typical and function_corners are met at every corner (worst 0.300
+       %FS, sign-off run on commit 378de16), and the crossed decay at ss, 105 C, 1.08 V gives 0.352 %FS.
    * - 5
      - Reset-sample kicks frozen into the diodes when SR opens 5 to 10 ns before release.
      - Medium
      - Reset sample at clocks 24 and 25, ten clocks before the laser.
-     - Sequencer bench checks those edges; row pedestal over 30 mismatch samples (mean -0.010 mV, mean plus
-       three sigma 2.81 mV). The planted fault reset_sample_near_release moves the reset sample next to release
-       and is caught by the sequencer's Icarus bench; its effect on the pedestal row is not simulated.
+     - Both sequencer benches check those edges; row pedestal over 30 mismatch samples at each of three
+       corners (worst mean minus three sigma -4.64 mV, ff_hot). The planted fault reset_sample_near_release
+       moves the reset sample next to release and is caught by the sequencer's Icarus bench; its effect on
+       the pedestal row is not simulated.
    * - 6
      - Photocurrent held by the reset loop adds Z C / tau_fl to a decay that began in reset; a model built as
        A_col k_sh A_sf misses by five to seven times the 3% row.
      - High
      - Conversion gain defined on a charge packet after release; the model must carry Z and tau_L.
-     - Bench decay prints gain_ratio_to_packet (1.32 at tt). The model and its row model_gain are not built
-       yet (pending).
+     - The model carries Z_loop and tau_loop from the noise deck's reset state (7.89 kOhm, 4.64 ns at tt) and
+       the clamp's. The model bench prints the decay-to-packet ratio of the model and of a transistor frame
+       at 10 ns (1.226 against 1.233 at tt, 1.232 against 1.219 at ss_cold, 1.253 against 1.274 at ff_hot);
+       at 3 ns, once outside CI, 3.473 against 3.650 (make model-short). Row model_gain (worst 1.62%,
+       ss_cold).
    * - 7
      - Frame timing contradicted itself (laser at clock 8, release at 9 + D).
      - High
      - Frame table with the reset sample at clock 24, the laser at 35 and release at 35 + D, D at least 8.
-     - tb/sh_sequencer_tb.sv checks every output at every cycle of 15 frames (make tb); the decay bench
-       runs the full-scale frame first.
+     - tb/sh_sequencer_tb.sv checks every output at every cycle of 15 frames (make tb), and
+       tb/sh_sequencer_model_tb.sv every output of 14 frames around the model with each held output against
+       its window's charge (row sequencer_bench, 0 failures of 29,201 checks); the decay bench runs the
+       full-scale frame first.
    * - 8
      - Gain chain left out the pixel's output conductance and the follower's input.
      - Medium
      - Gains from joint block runs. The pixel's drains now join the folding nodes, so its output
        conductance no longer sits on the transimpedance.
-     - Row model_gain, not built yet (pending).
+     - The model takes A_col and the share of a PDA step that PDB follows from the noise deck (which sets
+       each node to 200 fF) and k_sh with the follower's input from the share block bench. Row model_gain
+       (0.86% at tt, 1.62% at ss_cold, 0.58% at ff_hot; the block bench's k_sh is 0.8% under the channel's,
+       design_notes.rst).
    * - 9
      - Follower sink margin near zero at ss_cold with a 20/2 um follower at 40 uA.
      - Medium
      - Followers 30/2 um and sinks 30/4 um at 25 uA.
-     - Row follower_saturation (246 mV at ss_cold).
+     - Row follower_saturation (237 mV at ss_cold).
    * - 10
      - A full-scale decay at gate 8 needs about 58 uA at the laser; the reset loop can absorb about 20 uA,
        slews for most of the 40 ns and freezes a large error, and a decay bench with a weak I_fl hides it.

@@ -3,9 +3,10 @@
 Model records
 =============
 
-These records ran on the real-number model (committed parameters of tt, model/tt/sh_model_params.svh, on commit f54ee47), driven by the sequencer in Icarus. The model is
-linear, so the linearity record checks the sequencing and scaling over 64 points and not the
-transistors' curvature, which the linearity bench measures.
+These records ran on the real-number model (committed parameters of tt, model/tt/sh_model_params.svh, on
+commit 834956c), driven by the sequencer in Icarus. The model is linear, so the linearity record checks the
+sequencing and scaling over 64 points and not the transistors' curvature, which the linearity bench
+measures.
 
 .. list-table::
    :header-rows: 1

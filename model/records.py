@@ -11,6 +11,7 @@ import math
 import os
 import re
 import sys
+import textwrap
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import figures  # noqa: E402
@@ -90,9 +91,9 @@ def page(result, label):
         "Model records",
         "=============",
         "",
-        f"These records ran on the real-number model ({label}), driven by the sequencer in Icarus. The model is",
-        "linear, so the linearity record checks the sequencing and scaling over 64 points and not the",
-        "transistors' curvature, which the linearity bench measures.",
+        *textwrap.wrap(f"These records ran on the real-number model ({label}), driven by the sequencer in Icarus. "
+                       "The model is linear, so the linearity record checks the sequencing and scaling over 64 "
+                       "points and not the transistors' curvature, which the linearity bench measures.", 108),
         "",
         ".. list-table::",
         "   :header-rows: 1",
