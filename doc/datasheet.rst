@@ -41,15 +41,15 @@ Fluorescence Detection, Section III.A and III.B.
    * - Diode node
      - junction capacitor plus the pixel's input (Miller term included)
      - 200 fF, of which 58.8 fF is the pixel's
-     - noise deck's integrate state, model bench
+     - noise deck's integrate state in the model bench; schematic, extracted core
    * - Column
      - A_q = A_col (1 - f) / C_PD, f the share of a PDA step that PDB follows
      - A_col -7.44 V/V, f 0.063, A_q 34.86 mV/fC
-     - noise deck, model bench; the transistor frame reads 34.86 mV/fC
+     - the same run; a hand-run probe of the model bench's transistor frame reads 34.86 mV/fC
    * - Share
      - V_G = k_sh (V_S - V_R), samplers included
      - k_sh 0.413
-     - benches/blocks/cds_follower.sp, model bench
+     - benches/blocks/cds_follower.sp in the model bench; schematic, extracted core
    * - Follower
      - V_out = A_sf V_G
      - A_sf 0.878
@@ -57,7 +57,7 @@ Fluorescence Detection, Section III.A and III.B.
    * - Conversion gain
      - A_q k_sh A_sf q, for a charge packet after release
      - 2.045 uV/e- (transistors), 2.028 uV/e- (model)
-     - model bench, schematic with extracted core and model
+     - model bench; schematic with extracted core, and model
 
 Ports
 -----
@@ -251,7 +251,7 @@ Characteristics
      - 0.18 %FS (ss_cold); limit 0.5
      - linearity bench, ten packets scaled per corner; schematic, extracted core; the sign-off run
    * - Held output settling, 0.1% of a 150 mV step
-     - 21.1 ns at -40 C, 30.4 ns at 105 C
+     - 25.1 ns (21.1 at -40 C, 30.4 at 105 C)
      - 30.4 ns (tt and ss_cold at 105 C); limit 50
      - settle bench, timed from the SH input's 50% point; schematic, extracted core; the sign-off run
    * - Held output settling, 0.01% of 150 mV
@@ -520,6 +520,36 @@ clamp's release kick, and the pedestal row's 1.26 mV stands. doc/model_records.r
 on the model (`make records`): 64 packets over +-150 mV, the gain against lifetimes from 1 to 20 ns, and
 10,000 dark frames against the .noise estimate. The model is linear, so its linearity record checks
 sequencing and scaling only.
+
+.. list-table:: Gain of a gated decay against a charge packet by lifetime (model, committed tt parameters, ``make records`` on commit 834956c)
+   :header-rows: 1
+
+   * - Lifetime (ns)
+     - 1
+     - 2
+     - 3
+     - 5
+     - 7
+     - 10
+     - 12
+     - 15
+     - 20
+   * - Ratio
+     - 54.1
+     - 12.4
+     - 3.46
+     - 1.71
+     - 1.39
+     - 1.225
+     - 1.175
+     - 1.131
+     - 1.093
+
+The light arrives six lifetimes before release at gate delay 8, but not before the laser marker's clock, so
+from 7 ns up it arrives 1 ns after the marker as in the decay bench. The ratio is the reset loop's frozen
+term: the loop holds each diode at Z_loop times the photocurrent, with a lag of tau_loop, and what it holds
+at release adds to the gated charge. Below about 5 ns the drift current needed is far more than the loop
+holds in its linear range, so those ratios are the model's linear extrapolation.
 
 The sequencer's bench around the model (tb/sh_sequencer_model_tb.sv) runs 14 frames at gate delays 8 to
 63 and int_len 76 to 127, with the floors and back-to-back frames, checks every output at every cycle

@@ -376,3 +376,16 @@ Critical path through the frame decode
 OpenROAD crash on a fanout count
   In this OpenROAD build, sta::max_fanout_violation_count with no argument stops OpenROAD with signal 11.
   flow/figures.tcl uses report_check_types instead.
+
+CI time
+-------
+
+Bench order does not set the start order
+  The configuration listed the longest benches first, so that the last ones would end together. The
+  sign-off run on commit 378de16 showed that signoff starts the benches in the order of the locked rows
+  instead: the noise, settle and linearity runs first, then the 90 pedestal samples, and the decay,
+  start-up and model benches only after 17 to 19 minutes. With a decay bench planted twice as a fault (a
+  command fault runs on a clean and on a planted copy) and the drawn cells' runs after the channel's, CI
+  would have taken over 30 minutes. Fix: the circuit fault for the model is aimed at the droop bench, and
+  .ci/run starts the drawn cells' configurations beside the channel's. The fresh-clone CI of commit a574501
+  took 1,313 s.

@@ -206,9 +206,11 @@ last column come from the runs named in README.md unless a run is named here.
    * - 21
      - A fresh clone took 1,423 s, with the three-corner pedestal and the extracted core still to come.
      - Medium
-     - The longest benches start first, the pedestal and start-up benches were shortened (record length,
-       a 2 ns step where the figures do not move, a clock that falls slowly between its rising edges,
-       XSPICE's trtol back at 7), and the other channel benches take the same clock and trtol. Coverage is
-       unchanged: 90 pedestal samples, every corner and temperature of each row.
-     - CI time on a fresh clone, stated in README.md (1,523 s on 8 cores, with the three-corner pedestal and the
-       extracted core).
+     - The pedestal and start-up benches were shortened (record length, a 2 ns step where the figures do not
+       move, a clock that falls slowly between its rising edges, XSPICE's trtol back at 7), and the other
+       channel benches take the same clock and trtol. signoff starts the benches in the order of the locked
+       rows, so the long decay, start-up and model benches start last; the drawn cells' configurations run
+       beside the channel's, and the circuit fault that moves the model is aimed at the 20 s droop bench.
+       Coverage is unchanged: 90 pedestal samples, every corner and temperature of each row.
+     - CI time on a fresh clone, stated in README.md (1,313 s on 8 cores for commit a574501, with the model
+       bench at three corners, the sequencer's bench around the model and its OpenROAD flow).

@@ -120,8 +120,16 @@ def main():
     corner = environment("SIGNOFF_CORNER")
     decay = [f".param i_fl={args.i_fl:g} tau_fl={args.tau_fl:g} t_light={args.t_light:g}"]
 
-    # the transistor frame is the longest run, so it starts first
+    # the transistor frame is the longest run, so it starts first, and it stops with the bench
     frame = start(work / "frame", "model/frame.sp", decay)
+    try:
+        blocks_and_model(work, corner, args, frame)
+    finally:
+        if frame.poll() is None:
+            frame.kill()
+
+
+def blocks_and_model(work, corner, args, frame):
     finish(start(work / "noise", "benches/noise.sp"), work / "noise")
     finish(start(work / "share", "benches/blocks/cds_follower.sp"), work / "share")
     finish(start(work / "spread", "model/spread.sp", spread_copies(), mismatch=True), work / "spread")

@@ -1,8 +1,7 @@
 `timescale 1ns/1ps
 
-// Real-number model of one shutterhold channel, driven by the sequencer's outputs and by the charge drawn
-// from each diode node since time zero (photocurrent, excitation and packets alike). Every voltage is a differential (A less B, or P less N) in volts, every
-// time constant is in seconds. The parameters come from block runs at one corner (model/params.py).
+// Every voltage is a differential (A less B, or P less N) in volts and every time constant in seconds. The
+// inputs q_a and q_b are the charge drawn from each diode node since time zero.
 module sh_channel_model #(
   // diode node
   parameter real C_PD           = 200e-15,
@@ -81,7 +80,7 @@ module sh_channel_model #(
     offset   = NOISY ? PEDESTAL_SIGMA * gauss() : 0.0;
   end
 
-  // diode node and column
+  // diode, column, gates and output, one step at a time
   always #(STEP_NS) begin
     i_pd   = (q_a - q_b - q_last) / STEP;
     q_last = q_a - q_b;
