@@ -47,16 +47,17 @@ def plot():
     keep = [i for i, t in enumerate(time) if 0 <= t <= 720]
     t = [time[i] for i in keep]
     figure, axes = plt.subplots(4, 1, figsize=(8, 8), sharex=True)
-    for axis, names, label in (
-        (axes[0], ["v(pda)", "v(pdb)"], "diodes (V)"),
-        (axes[1], ["v(xch.cola)", "v(xch.colb)"], "OTA outputs (V)"),
-        (axes[2], ["v(xch.gp)", "v(xch.gn)", "v(outp)", "v(outn)"], "share nodes, outputs (V)"),
-        (axes[3], ["v(xch.rst_d)", "v(xch.clamp_d)", "v(xch.ssb_d)", "v(xch.shs_b)"], "controls (V)"),
+    # each legend where its panel has no trace, so that none hides the held levels after the share
+    for axis, names, label, corner in (
+        (axes[0], ["v(pda)", "v(pdb)"], "diodes (V)", "lower left"),
+        (axes[1], ["v(xch.cola)", "v(xch.colb)"], "OTA outputs (V)", "lower left"),
+        (axes[2], ["v(xch.gp)", "v(xch.gn)", "v(outp)", "v(outn)"], "share nodes, outputs (V)", "lower left"),
+        (axes[3], ["v(xch.rst_d)", "v(xch.clamp_d)", "v(xch.ssb_d)", "v(xch.shs_b)"], "controls (V)", "center right"),
     ):
         for name in names:
             axis.plot(t, [trace[name][i] for i in keep], label=name[2:-1].replace("xch.", ""), linewidth=1)
         axis.set_ylabel(label)
-        axis.legend(loc="upper right", fontsize=7, ncol=4)
+        axis.legend(loc=corner, fontsize=7, ncol=4)
         axis.grid(True, linewidth=0.3)
     axes[-1].set_xlabel("time from the frame's start (ns); gate delay 8, int_len 76, tt")
     figure.tight_layout()
