@@ -1,19 +1,25 @@
 `timescale 1ns/1ps
 
 // The sequencer's frame table, cycle by cycle, as the testbenches' reference. Its state moves on the same
-// clock edges as the sequencer's, so `expected` holds the outputs that the table gives for the current cycle.
+// clock edges as the sequencer's, so `expected` holds the outputs that the table gives for the current cycle,
+// and half a cycle after each edge, while armed, every bit of `observed` is checked against it.
 module sh_frame_reference (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
   input  logic [5:0]  gate_delay,
   input  logic [6:0]  int_len,
+  input  logic [12:0] observed,
+  input  bit          armed,
   output logic [12:0] expected,
   output bit          busy,
   output int          k,
   output int          delay,
   output int          length,
-  output int          frames
+  output int          frames,
+  output int          passed,
+  output int          failed,
+  output int          unknowns
 );
 
   // bit positions, as in the co-simulation vector
@@ -23,15 +29,21 @@ module sh_frame_reference (
   localparam int MIN_DELAY = 8;
   localparam int MIN_LENGTH = 76;
 
+  string names [13] = '{"laser", "rst", "xr", "sr_b", "sr_t", "ss_b", "ss_t",
+                        "clr", "sh", "cm1", "cm2", "clamp", "valid"};
+
   bit cleared = 1'b1;
   int phase = 3;
 
   initial begin
-    busy   = 1'b0;
-    k      = 0;
-    delay  = MIN_DELAY;
-    length = MIN_LENGTH;
-    frames = 0;
+    busy     = 1'b0;
+    k        = 0;
+    delay    = MIN_DELAY;
+    length   = MIN_LENGTH;
+    frames   = 0;
+    passed   = 0;
+    failed   = 0;
+    unknowns = 0;
   end
 
   function automatic int frame_end(int d, int l);
@@ -97,5 +109,22 @@ module sh_frame_reference (
   endfunction
 
   always @* expected = table_row(busy, cleared, k, delay, length, phase);
+
+  always @(negedge clk) begin
+    if (armed) begin
+      for (int i = 0; i < 13; i++) begin
+        if ($isunknown(observed[i]))
+          unknowns++;
+        if (observed[i] === expected[i]) begin
+          passed++;
+        end else begin
+          failed++;
+          if (failed <= 20)
+            $display("FAIL %0.2f ns: %s is %b, table says %b (frame %0d, k = %0d, busy %0d)", $realtime, names[i],
+                     observed[i], expected[i], frames, k, busy);
+        end
+      end
+    end
+  end
 
 endmodule

@@ -25,17 +25,16 @@ module sh_sequencer_model_tb;
   real  q_a, q_b, v_pd, v_col, v_g, v_out;
 
   wire [12:0] outputs = {valid, clamp, cm2, cm1, sh, clr, ss_t, ss_b, sr_t, sr_b, xr, rst, laser};
-  string names [13] = '{"laser", "rst", "xr", "sr_b", "sr_t", "ss_b", "ss_t",
-                        "clr", "sh", "cm1", "cm2", "clamp", "valid"};
 
   sh_sequencer sequencer (
     .clk, .rst_n, .start, .gate_delay, .int_len,
     .laser, .rst, .xr, .sr_b, .sr_t, .ss_b, .ss_t, .clr, .sh, .cm1, .cm2, .clamp, .valid
   );
 
+  // every output against the table, half a cycle after each edge, once out of reset
   sh_frame_reference reference (
-    .clk, .rst_n, .start, .gate_delay, .int_len,
-    .expected (), .busy (), .k (), .delay (), .length (), .frames ()
+    .clk, .rst_n, .start, .gate_delay, .int_len, .observed (outputs), .armed (rst_n),
+    .expected (), .busy (), .k (), .delay (), .length (), .frames (), .passed (), .failed (), .unknowns ()
   );
 
   sh_photodiode #(.STEP_NS(STEP_NS)) light (.q_a, .q_b);
@@ -49,7 +48,6 @@ module sh_sequencer_model_tb;
 
   int passed = 0;
   int failures = 0;
-  int unknowns = 0;
 
   task automatic check(bit ok, string what);
     if (ok) begin
@@ -60,18 +58,6 @@ module sh_sequencer_model_tb;
         $display("FAIL %0.2f ns: %s (frame %0d, k = %0d)", $realtime, what, reference.frames, reference.k);
     end
   endtask
-
-  // every output against the table, half a cycle after each edge
-  always @(negedge clk) begin
-    if (rst_n) begin
-      for (int i = 0; i < 13; i++) begin
-        if ($isunknown(outputs[i]))
-          unknowns++;
-        check(outputs[i] === reference.expected[i],
-              $sformatf("%s is %b, table says %b", names[i], outputs[i], reference.expected[i]));
-      end
-    end
-  end
 
   // light of each frame, placed by the table: a packet one clock after release that counts, one 30 ns
   // before release that the reset loop absorbs, and one 10 ns after the signal sample that the frame misses
@@ -187,7 +173,9 @@ module sh_sequencer_model_tb;
 
     $display("gain_mv_per_fc = %.4f", 1e3 * gain * FEMTO);
     $display("track_err_pct = %.4f", worst);
-    $display("unknown_outputs = %0d", unknowns);
+    passed = passed + reference.passed;
+    failures = failures + reference.failed;
+    $display("unknown_outputs = %0d", reference.unknowns);
     $display("%0d passed, %0d failed", passed, failures);
     $display("failures = %0d", failures);
     $finish(0);

@@ -5,10 +5,6 @@ module sh_sequencer_tb;
   localparam realtime PERIOD = 5.0;
   localparam int FRAMES = 15;
 
-  // in the order of the co-simulation vector
-  string names [13] = '{"laser", "rst", "xr", "sr_b", "sr_t", "ss_b", "ss_t",
-                        "clr", "sh", "cm1", "cm2", "clamp", "valid"};
-
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       start = 1'b0;
@@ -22,16 +18,16 @@ module sh_sequencer_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  sh_frame_reference reference (
-    .clk, .rst_n, .start, .gate_delay, .int_len,
-    .expected (), .busy (), .k (), .delay (), .length (), .frames ()
-  );
-
-  // checks
+  // checks: every output against the table in the reference, the rest here
+  bit armed = 1'b0;
   int passed = 0;
   int failures = 0;
-  int unknowns = 0;
-  bit armed = 1'b0;
+
+  sh_frame_reference reference (
+    .clk, .rst_n, .start, .gate_delay, .int_len, .observed (outputs), .armed,
+    .expected (), .busy (), .k (), .delay (), .length (), .frames (), .passed (), .failed (), .unknowns ()
+  );
+
   realtime last_clock = -1.0;
   realtime last_reset = -1.0;
   logic prev_cm1 = 1'b0;
@@ -61,15 +57,7 @@ module sh_sequencer_tb;
   end
 
   always @(negedge clk) begin
-    logic [12:0] want;
-
     if (armed) begin
-      want = reference.expected;
-      for (int i = 0; i < 13; i++) begin
-        if ($isunknown(outputs[i]))
-          unknowns = unknowns + 1;
-        check(outputs[i] === want[i], $sformatf("%s is %b, table says %b", names[i], outputs[i], want[i]));
-      end
       check(!(cm1 && cm2), "cm1 and cm2 overlap");
       check(!(cm1 && prev_cm2) && !(cm2 && prev_cm1), "cm1 and cm2 not separated by a low cycle");
       prev_cm1 = cm1;
@@ -173,8 +161,10 @@ module sh_sequencer_tb;
 
     check(reference.frames == FRAMES, $sformatf("%0d frames run, %0d planned", reference.frames, FRAMES));
 
+    passed = passed + reference.passed;
+    failures = failures + reference.failed;
     $display("failures = %0d", failures);
-    $display("unknowns = %0d", unknowns);
+    $display("unknowns = %0d", reference.unknowns);
     $display("%0d passed, %0d failed", passed, failures);
     if (failures != 0)
       $fatal(0);
