@@ -235,8 +235,8 @@ class Group:
     instances: list
 
 
-def capacitor_groups(subcircuit, prefixes):
-    # longer prefixes first (CSH before CS); dummies (XCD*) and CMFB caps match none
+def capacitor_groups(subcircuit, prefixes, optional=()):
+    # longer prefixes first (CSH before CS); dummies (XCD*) and CMFB refresh caps match none
     groups = {prefix: Group(f"X{prefix}*", prefix, []) for prefix in prefixes}
     for instance in subcircuit.instances:
         stem = role_stem(instance.name)
@@ -246,7 +246,7 @@ def capacitor_groups(subcircuit, prefixes):
         instance.check("cap_cmim", 2, ("w", "l", "m", "ic", "mm_ok"))
         groups[prefix].instances.append(instance)
     for group in groups.values():
-        if not group.instances:
+        if not group.instances and group.prefix not in optional:
             raise BudgetError(f"{subcircuit.where}: {subcircuit.name} has no {group.label}")
     return groups
 
@@ -267,6 +267,8 @@ class Netlist:
     share: Group
     feedback: Group
     input: Group
+    sense: Group
+    bandwidth: Group
     degeneration: Instance
 
 
@@ -277,13 +279,16 @@ def read_netlist(paths):
         if name not in subcircuits:
             raise BudgetError(f"{files}: no .subckt {name}")
     cds = capacitor_groups(subcircuits["sh_cds"], ("CSH", "CS", "CR"))
-    tia = capacitor_groups(subcircuits["sh_tia"], ("CF", "CA"))
+    # CMFB sense caps from each column to CMC, and an optional cap across the columns
+    tia = capacitor_groups(subcircuits["sh_tia"], ("CBW", "CF", "CA", "CC"), optional=("CBW",))
     return Netlist(
         reset=cds["CR"],
         sample=cds["CS"],
         share=cds["CSH"],
         feedback=tia["CF"],
         input=tia["CA"],
+        sense=tia["CC"],
+        bandwidth=tia["CBW"],
         degeneration=degeneration_resistor(subcircuits["sh_pixel_gm"]),
     )
 
@@ -295,6 +300,8 @@ class Network:
     c_sh: float  # per side
     c_f: float  # per side
     c_a: float  # per side
+    c_cc: float  # per side, to the CMFB node
+    c_bw: float  # across the columns
     r_deg: float
 
 
@@ -323,6 +330,8 @@ def network_at(netlist, cap_corner, res_corner, temp_c):
         c_sh=group_capacitance(netlist.share, cap_corner, temp_c) / 2,
         c_f=group_capacitance(netlist.feedback, cap_corner, temp_c) / 2,
         c_a=group_capacitance(netlist.input, cap_corner, temp_c) / 2,
+        c_cc=group_capacitance(netlist.sense, cap_corner, temp_c) / 2,
+        c_bw=group_capacitance(netlist.bandwidth, cap_corner, temp_c),
         r_deg=r_deg,
     )
 
@@ -407,8 +416,10 @@ def pixel_gm(op, net):
 
 
 def column_load(c_sampling, net):
-    # differential mode: the floating sampling cap counts twice, C_F reaches ground through C_A
-    return 2 * c_sampling + net.c_f * net.c_a / (net.c_f + net.c_a)
+    # differential mode: the floating caps count twice, C_F reaches ground through C_A, and CMC
+    # does not move
+    series = net.c_f * net.c_a / (net.c_f + net.c_a)
+    return 2 * c_sampling + 2 * net.c_bw + series + net.c_cc
 
 
 def noise_bandwidth(op, net):
@@ -518,6 +529,8 @@ def quantities(result):
         ("C_SH per side", f"{net.c_sh * 1e15:.2f} fF"),
         ("C_F per side", f"{net.c_f * 1e15:.2f} fF"),
         ("C_A per side", f"{net.c_a * 1e15:.2f} fF"),
+        ("CMFB sense per side", f"{net.c_cc * 1e15:.2f} fF"),
+        ("C_BW across the columns", f"{net.c_bw * 1e15:.2f} fF"),
         ("R_deg", f"{net.r_deg / 1e3:.4f} kOhm"),
         ("G_m,pix", f"{pixel_gm(op, net) * 1e6:.2f} uS"),
         ("column load, reset sample", f"{column_load(net.c_r, net) * 1e15:.2f} fF"),

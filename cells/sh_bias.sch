@@ -25,11 +25,11 @@ C {cells/sh_pmos.sym} -300 -200 0 0 {name=MP3 l=1u w=48u ng=6 m=1 model=sg13_lv_
 C {cells/sh_nmos.sym} -100 100 0 0 {name=MN5 l=4u w=12.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.65p ad=2.14p ps=13.8u pd=0.68u}
 C {cells/sh_pmos.sym} -100 -200 0 0 {name=MP4 l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=10.08p ad=8.16p ps=18.52u pd=2.04u}
 C {cells/sh_nmos.sym} 100 100 0 0 {name=MN6 l=4u w=3.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.04p ad=1.04p ps=4.18u pd=4.18u}
-C {sg13g2_pr/rppd.sym} 120 -240 0 0 {name=RPC model=rppd w=0.5u l=110u m=1 b=0 body=VSS spiceprefix=X}
-C {cells/sh_pmos.sym} 100 -150 0 0 {name=MP5 l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9p ad=1.7p ps=11.2u pd=0.68u}
+C {cells/sh_pmos.sym} 100 -240 0 0 {name=MPR l=0.5u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+C {cells/sh_pmos.sym} 100 -150 0 0 {name=MP5 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=6.3p ad=5.1p ps=12.52u pd=2.04u}
 C {cells/sh_pmos.sym} 300 -200 0 0 {name=MP6 l=2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.87p ad=0.87p ps=3.58u pd=3.58u}
-C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=RNC model=rppd w=0.5u l=90u m=1 b=0 body=VSS spiceprefix=X}
-C {cells/sh_nmos.sym} 300 60 0 0 {name=MN7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u}
+C {cells/sh_nmos.sym} 300 150 0 0 {name=MNR l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.29p ad=0.29p ps=2.58u pd=2.58u}
+C {cells/sh_nmos.sym} 300 60 0 0 {name=MN7 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.48p ad=2.04p ps=13.16u pd=0.68u}
 C {cells/sh_pmos.sym} 500 -200 0 0 {name=MP7 l=2u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.09p ad=1.09p ps=4.33u pd=4.33u}
 C {cells/sh_nmos.sym} 500 100 0 0 {name=MN8 l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=5.8p ad=5.8p ps=20.58u pd=20.58u}
 C {cells/sh_pmos.sym} 760 -250 0 0 {name=MR1 l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=10.08p ad=8.16p ps=18.52u pd=2.04u}
@@ -37,7 +37,8 @@ C {cells/sh_pmos.sym} 960 -250 0 0 {name=MR2 l=1u w=48u ng=6 m=1 model=sg13_lv_p
 C {cells/sh_nmos.sym} 760 -60 0 0 {name=MR9 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}
 C {cells/sh_nmos.sym} 760 80 0 0 {name=MR3 l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_pmos.sym} 960 -100 0 0 {name=MR8 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.6p ad=3.4p ps=11.84u pd=1.36u}
-C {cells/sh_nmos.sym} 960 60 0 0 {name=MR6 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.48p ad=2.04p ps=13.16u pd=0.68u}
+C {sg13g2_pr/cap_cmim.sym} 1100 -10 0 0 {name=CDCM model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {cells/sh_nmos.sym} 960 60 0 0 {name=MR6 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.74p ad=1.74p ps=12.58u pd=12.58u}
 C {sg13g2_pr/cap_cpara.sym} -880 480 0 0 {name=CWIB model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -760 480 0 0 {name=CWPM model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} -640 480 0 0 {name=CWNP model=cparasitic C=20f spiceprefix=X}
@@ -81,6 +82,7 @@ N -80 -230 -80 -320 {}
 N -80 130 -80 220 {}
 N 120 -120 120 70 {}
 N 80 -150 80 -90 {}
+N 80 -240 80 -150 {}
 N 80 -90 120 -90 {}
 N 120 -40 170 -40 {}
 N 120 -270 120 -320 {}
@@ -88,6 +90,7 @@ N 120 -210 120 -180 {}
 N 120 130 120 220 {}
 N 320 -170 320 30 {}
 N 280 60 280 0 {}
+N 280 150 280 60 {}
 N 280 0 320 0 {}
 N 320 -40 370 -40 {}
 N 320 -230 320 -320 {}
@@ -111,6 +114,7 @@ N 980 -70 980 30 {}
 N 940 60 940 0 {}
 N 940 0 980 0 {}
 N 980 -40 1030 -40 {}
+N 1030 -40 1100 -40 {}
 N 780 110 780 220 {}
 N 980 90 980 220 {}
 N -680 -320 980 -320 {}
@@ -148,11 +152,13 @@ C {devices/lab_pin.sym} -80 -200 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 100 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l15 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 120 -150 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 120 -240 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 120 -195 1 0 {name=l18 sig_type=std_logic lab=PC}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l19 sig_type=std_logic lab=VBPM}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 150 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 320 105 1 0 {name=l22 sig_type=std_logic lab=NC}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l23 sig_type=std_logic lab=VBPM}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l24 sig_type=std_logic lab=VDD}
@@ -184,6 +190,7 @@ C {devices/lab_pin.sym} 440 420 1 0 {name=l49 sig_type=std_logic lab=RF}
 C {devices/lab_pin.sym} 560 420 1 0 {name=l50 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 680 420 1 0 {name=l51 sig_type=std_logic lab=VCMO}
 C {devices/lab_pin.sym} 680 510 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 20 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {reference 10 uA, also the
 follower sink gate} -870 150 0 0 0.16 0.16 {}
 T {PMOS master diode} -670 -300 0 0 0.16 0.16 {}
@@ -197,21 +204,21 @@ T {9.5 uA} -270 150 0 0 0.16 0.16 {}
 T {fold source replica at half
 current} -70 -300 0 0 0.16 0.16 {}
 T {10.5 uA} -70 150 0 0 0.16 0.16 {}
-T {0.17 V drop at 3 uA: the fold
-node sits one weak-inversion
-V_DSAT under VDD, so the
-column can reach 0.77 V at
-1.08 V} 130 -300 0 0 0.16 0.16 {}
-T {top cascode replica at half
-density} 130 -110 0 0 0.16 0.16 {}
+T {V_DSAT replica at 1/23 of MP5's
+W/L: the fold node sits about 5 U_T
+under VDD at every corner, and the
+top cascode keeps the rest} 130 -300 0 0 0.16 0.16 {}
+T {top cascode replica at
+M10's density} 130 -110 0 0 0.16 0.16 {}
 T {3 uA} 130 150 0 0 0.16 0.16 {}
 T {3 uA} 330 -300 0 0 0.16 0.16 {}
-T {bottom cascode replica at half
-density} 330 -35 0 0 0.16 0.16 {}
-T {0.16 V drop: the fold sink
-keeps its V_DSAT and the
-column can reach 0.33 V} 295 125 0 1 0.16 0.16 {}
+T {bottom cascode replica at
+M11's density} 330 -35 0 0 0.16 0.16 {}
+T {V_DSAT replica for the fold
+sink at 1/17 of MN7's W/L} 295 125 0 1 0.16 0.16 {}
 T {3.75 uA} 530 -300 0 0 0.16 0.16 {}
+T {0.5 pF holds the CMFB reference
+against the refresh caps} 1120 -80 0 0 0.16 0.16 {}
 T {one finger of the OTA tail} 530 150 0 0 0.16 0.16 {}
 T {column source at half current} 790 -310 0 0 0.16 0.16 {}
 T {fold source at half current} 990 -310 0 0 0.16 0.16 {}

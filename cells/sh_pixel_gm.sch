@@ -17,7 +17,7 @@ C {devices/iopin.sym} 0 130 1 0 {name=p10 lab=VBN}
 C {devices/iopin.sym} 0 240 1 0 {name=p11 lab=VSS}
 C {cells/sh_nmos.sym} -200 -100 0 0 {name=M1A l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}
 C {cells/sh_nmos.sym} 200 -100 0 1 {name=M1B l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}
-C {sg13g2_pr/rppd.sym} 0 -20 3 0 {name=RDEG model=rppd w=1u l=30u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -20 3 0 {name=RDEG model=rppd w=1u l=7.5u m=1 b=0 body=VSS spiceprefix=X}
 C {cells/sh_nmos.sym} -160 80 0 1 {name=M2A l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_nmos.sym} 160 80 0 0 {name=M2B l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_nmos.sym} -580 -120 3 1 {name=M3A l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u}
@@ -129,7 +129,8 @@ T {matched tail} 215 120 0 0 0.16 0.16 {}
 T {reset switch, side B} 660 -230 0 1 0.16 0.16 {}
 T {diode clamp, side B} 430 45 0 1 0.16 0.16 {}
 T {output-line clamp, side B} 790 45 0 1 0.16 0.16 {}
-T {8 kOhm: gm R/2 near 2, G_m,pix about 110 uS} -95 -85 0 0 0.16 0.16 {}
+T {2 kOhm: gm R/2 near 0.3, G_m,pix about 250 uS;
+the OTA input copy cancels the curvature} -95 -85 0 0 0.16 0.16 {}
 T {diode to gate wire} -670 465 0 0 0.16 0.16 {}
 T {drain line, about 1 mm} -430 465 0 0 0.16 0.16 {}
 T {reset line, about 1 mm} -190 465 0 0 0.16 0.16 {}

@@ -31,7 +31,7 @@ C {cells/sh_nmos.sym} -360 -100 0 0 {name=M6A l=0.3u w=2u ng=1 m=1 model=sg13_lv
 C {cells/sh_nmos.sym} 360 -100 0 1 {name=M6B l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.58p ad=0.58p ps=2.58u pd=2.58u}
 C {cells/sh_nmos.sym} -200 -160 0 0 {name=M7A l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}
 C {cells/sh_nmos.sym} 200 -160 0 1 {name=M7B l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}
-C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=RDO model=rppd w=1u l=30u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=RDO model=rppd w=1u l=7.5u m=1 b=0 body=VSS spiceprefix=X}
 C {cells/sh_nmos.sym} -160 0 0 1 {name=M8A l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_nmos.sym} 160 0 0 0 {name=M8B l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_pmos.sym} -700 -340 0 0 {name=M9A l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=18.24p ad=16.32p ps=20.56u pd=4.08u}
@@ -40,12 +40,15 @@ C {cells/sh_pmos.sym} -700 -240 0 0 {name=M10A l=0.5u w=40u ng=8 m=1 model=sg13_
 C {cells/sh_pmos.sym} 700 -240 0 1 {name=M10B l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8p ad=6.8p ps=13.2u pd=2.72u}
 C {cells/sh_nmos.sym} -700 -100 0 0 {name=M11A l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=3.68p ad=2.72p ps=9.84u pd=1.36u}
 C {cells/sh_nmos.sym} 700 -100 0 1 {name=M11B l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=3.68p ad=2.72p ps=9.84u pd=1.36u}
-C {cells/sh_nmos.sym} -700 40 0 0 {name=M12A l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.52p ad=4.08p ps=13.84u pd=1.36u}
-C {cells/sh_nmos.sym} 700 40 0 1 {name=M12B l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=5.52p ad=4.08p ps=13.84u pd=1.36u}
-C {sg13g2_pr/cap_cmim.sym} -140 380 0 0 {name=CCA model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 140 380 0 1 {name=CCB model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -400 390 0 0 {name=CQA model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 400 390 0 1 {name=CQB model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {cells/sh_nmos.sym} -700 40 0 0 {name=M12A l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.48p ad=2.04p ps=13.16u pd=0.68u}
+C {cells/sh_nmos.sym} 700 40 0 1 {name=M12B l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.48p ad=2.04p ps=13.16u pd=0.68u}
+C {sg13g2_pr/cap_cmim.sym} 900 540 0 0 {name=CBW model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 510 0 1 {name=l95 sig_type=std_logic lab=COLA}
+C {devices/lab_pin.sym} 900 570 0 1 {name=l96 sig_type=std_logic lab=COLB}
+C {sg13g2_pr/cap_cmim.sym} -140 380 0 0 {name=CCA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 140 380 0 1 {name=CCB model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 390 0 0 {name=CQA model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 390 0 1 {name=CQB model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
 C {cells/sh_nmos.sym} -540 310 1 0 {name=MS1A l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.145p ad=0.145p ps=1.08u pd=1.08u}
 C {cells/sh_nmos.sym} -540 430 1 0 {name=MS2A l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.145p ad=0.145p ps=1.08u pd=1.08u}
 C {cells/sh_nmos.sym} -280 310 3 1 {name=MS3A l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.145p ad=0.145p ps=1.08u pd=1.08u}
@@ -280,9 +283,10 @@ at 105 C} -780 -370 0 1 0.16 0.16 {}
 T {top cascode, wide for 0.14 V of
 V_DSAT at 105 C} -780 -270 0 1 0.16 0.16 {}
 T {bottom cascode} -780 -130 0 1 0.16 0.16 {}
-T {fold sink 6 to 11 uA over the
-corners, set by the CMFB; L 1
-keeps the CMC node light} -780 10 0 1 0.16 0.16 {}
+T {fold sink 3 to 5 uA over the
+corners, set by the CMFB; 12/0.5
+keeps the CMC node light, so the
+sense caps hold the column CM} -780 10 0 1 0.16 0.16 {}
 T {C_F 27 fF sets the charge
 gain, 0.4 V for 10.7 fC} -650 -220 0 0 0.16 0.16 {}
 T {C_A 113 fF: C_A + C_F equals
@@ -290,8 +294,9 @@ the diode's junction cap, so
 the pair's gate cap cancels} -630 60 0 0 0.16 0.16 {}
 T {input reset; L 0.3 passes
 V_ICM near 0.5 V cold} -460 -20 0 0 0.16 0.16 {}
-T {CMFB sense 50 fF} -120 400 0 0 0.16 0.16 {}
-T {CMFB refresh 25 fF} -470 500 0 0 0.16 0.16 {}
+T {CMFB sense 96 fF: holds the column CM
+when the pixel tails lose current} -120 400 0 0 0.16 0.16 {}
+T {CMFB refresh 45 fF} -470 500 0 0 0.16 0.16 {}
 T {refresh switches, L 0.3
 to pass 0.55 V cold} -620 240 0 0 0.16 0.16 {}
 T {as MS1A} -570 500 0 0 0.16 0.16 {}
@@ -310,10 +315,13 @@ T {as M6A} 460 -20 0 1 0.16 0.16 {}
 T {as CCA} 120 400 0 1 0.16 0.16 {}
 T {as CQA} 470 500 0 1 0.16 0.16 {}
 T {as MS1A} 620 240 0 1 0.16 0.16 {}
+T {54 fF across the columns sets
+the noise bandwidth, tau_col
+near 45 ns at slow-hot} 920 520 0 0 0.16 0.16 {}
 T {as MS1A} 570 500 0 1 0.16 0.16 {}
 T {as MS1A} 310 250 0 1 0.16 0.16 {}
 T {as MS1A} 310 500 0 1 0.16 0.16 {}
-T {8 kOhm, as the pixel's RDEG} -70 -140 0 0 0.16 0.16 {}
+T {2 kOhm, as the pixel's RDEG} -70 -140 0 0 0.16 0.16 {}
 T {reference line} -670 1055 0 0 0.16 0.16 {}
 T {driver line} -430 1055 0 0 0.16 0.16 {}
 T {bias lines} -70 1055 0 0 0.16 0.16 {}

@@ -13,8 +13,11 @@ crossing_fs_cold := fs_cold -40 1.08
 crossing_fs_hot := fs_hot 105 1.08
 crossing_ss_rc_bcs := ss_rc_bcs -40 1.08
 crossing_ff_rc_wcs := ff_rc_wcs 105 1.32
+crossing_ff_rc_wcs_low := ff_rc_wcs 105 1.08
+crossing_ss_rc_bcs_hot := ss_rc_bcs 105 1.08
 
-CROSSINGS ?= ss_hot ff_cold ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_rc_bcs ff_rc_wcs
+CROSSINGS ?= ss_hot ff_cold ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_rc_bcs ff_rc_wcs ff_rc_wcs_low \
+  ss_rc_bcs_hot
 BENCHES ?= decay linearity noise settle blk_cds stability blk_bootswitch follower
 
 # simulations at once: JOBS=N, or make's own -jN, else 6

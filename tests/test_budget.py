@@ -109,12 +109,13 @@ def test_terms_equal_hand_arithmetic():
     # op_hand.txt at 27 C, gamma 0.5, kT = 4.14402e-21 J, results as 200 fF * v / q
     # R_deg (rppd 1 x 9.5 um, b = 2, typ) = 260 * 31.0351 / 1.012 + 70 = 8043.45 Ohm
     # G_m = 2 * 500u / (2 + 500u * 8043.45) = 166.07 uS
-    # column load = 2 * 202.055 fF + 151.6 fF / 2 = 479.91 fF for either sample
-    # noise bandwidth of both samples = 2 * G_m / (4 * 8 * 479.91 fF) = 2.1627e7 Hz
+    # CMFB sense cap (5.7 um square) = 1.5e-15 * 32.49 + 40e-18 * 22.8 = 49.647 fF per side
+    # column load = 2 * 202.055 fF + 151.6 fF / 2 + 49.647 fF = 529.557 fF for either sample
+    # noise bandwidth of both samples = 2 * G_m / (4 * 8 * 529.557 fF) = 1.9600e7 Hz
     # pixel: 2 * 4kT * 0.5 / 500u + 4kT * 8043.45 + 2 * 4kT * 0.5 * 250u * 4021.7^2
-    #   = 3.3152e-17 + 1.3333e-16 + 6.7027e-17 = 2.3351e-16 V^2/Hz, 88.71 e-
+    #   = 3.3152e-17 + 1.3333e-16 + 6.7027e-17 = 2.3351e-16 V^2/Hz, 84.45 e-
     # OTA: g = 0.5 * 150u + (0.5 * 200u + 200u^2 * 5k) / 2^2 = 150 uS per column node,
-    #   2 * 4kT * 150u / G_m^2 * 2.1627e7 Hz, 77.95 e-
+    #   2 * 4kT * 150u / G_m^2 * 1.9600e7 Hz, 74.21 e-
     # share: C_SH = 1.5e-15 * 5.73^2 + 2 * 40e-18 * 11.46 = 50.166 fF,
     #   (2kT * C_SH / (C_SH + 4 * 202.055f)^2 + kT / (404.11f + C_SH / 2)) / (0.5 * 8)^2, 31.55 e-
     # follower: 2kT / 1 pF / (0.8 * 0.5 * 8)^2, 35.51 e-
@@ -122,10 +123,26 @@ def test_terms_equal_hand_arithmetic():
     corners, _ = report("--netlist", CASES / "channel.spice", "--op", hand_op)
     hand = corners["hand"]
     assert hand["noise conductance per column node"] == ["0.1500 mS"]
-    assert estimate(hand, "pixel pair, rppd and tails") == pytest.approx(88.71, rel=0.01)
-    assert estimate(hand, "OTA, column sources and CMFB") == pytest.approx(77.95, rel=0.01)
+    assert estimate(hand, "pixel pair, rppd and tails") == pytest.approx(84.45, rel=0.01)
+    assert estimate(hand, "OTA, column sources and CMFB") == pytest.approx(74.21, rel=0.01)
     assert estimate(hand, "share and CLR kT/C") == pytest.approx(31.55, rel=0.01)
     assert estimate(hand, "follower and its load") == pytest.approx(35.51, rel=0.01)
+
+
+def test_cap_across_columns_counts_twice_in_the_column_load():
+    # XCBW (10 um square, 151.6 fF) across the columns adds 2 * 151.6 fF to each sample's load:
+    # 529.557 + 303.2 = 832.757 fF, so the band-limited terms fall by sqrt(529.557 / 832.757)
+    # = 0.79744 (pixel 67.34 e-, OTA 59.18 e-) and the kT/C terms stay
+    hand_op = corner_file("hand", "op_hand.txt")
+    plain, _ = report("--netlist", CASES / "channel.spice", "--op", hand_op)
+    wide, _ = report("--netlist", CASES / "channel_bandwidth_cap.spice", "--op", hand_op)
+    plain = plain["hand"]
+    wide = wide["hand"]
+    assert femtofarads(wide, "C_BW across the columns") == pytest.approx(151.6, rel=1e-4)
+    assert femtofarads(plain, "C_BW across the columns") == 0.0
+    assert estimate(wide, "pixel pair, rppd and tails") == pytest.approx(67.34, rel=0.01)
+    assert estimate(wide, "OTA, column sources and CMFB") == pytest.approx(59.18, rel=0.01)
+    assert estimate(wide, "share and CLR kT/C") == estimate(plain, "share and CLR kT/C")
 
 
 @pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
