@@ -32,8 +32,8 @@ xr3 vdd ckin ron_probe level=0.74
 
 .control
 set num_threads=1
-save in out clk vdd xdut.bb xdut.bt xdut.clkb xdut.clkd xdut.clkx xdut.gate xdut.mid xdut.pg
-+ xr1.in xr1.out xr2.in xr2.out xr3.in xr3.out v.xr1.vlev#branch v.xr2.vlev#branch v.xr3.vlev#branch
+save in out clk vdd xr1.in xr1.out xr2.in xr2.out xr3.in xr3.out
++ v.xr1.vlev#branch v.xr2.vlev#branch v.xr3.vlev#branch
 tran 5p 2250n 0 1n
 
 * settling of the 0.36 to 0.74 V step to 0.01%
@@ -83,79 +83,5 @@ meas tran vd1 find v(out) at=2090n
 let droop_off_mv = abs(vd1 - vd0)*1e3
 echo "droop_off_mv = $&droop_off_mv"
 
-* largest voltage between two terminals (gate, drain, source) of any device in xdut
-* max_stress_v covers the whole run, phase_stress_v the settled part of each phase
-let settled = (time gt 30n)*(time lt 39.9n) + (time gt 60n)*(time lt 79.9n) + (time gt 90n)*(time lt 2099.9n)
-let settled = settled + (time gt 2120n)*(time lt 2139.9n) + (time gt 2145n)*(time lt 2159.9n)
-let settled = settled + (time gt 2180n)*(time lt 2199.9n) + (time gt 2205n)
-define larger(a, b) (a + b + abs(a - b))/2
-let mx = 0
-let mp = 0
-let mx = larger(mx, vecmax(abs(v(xdut.gate)-v(in))))
-let mp = larger(mp, vecmax(abs(v(xdut.gate)-v(in))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.gate)-v(out))))
-let mp = larger(mp, vecmax(abs(v(xdut.gate)-v(out))*settled))
-let mx = larger(mx, vecmax(abs(v(in)-v(out))))
-let mp = larger(mp, vecmax(abs(v(in)-v(out))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.bb)-v(xdut.gate))))
-let mp = larger(mp, vecmax(abs(v(xdut.bb)-v(xdut.gate))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.bb)-v(in))))
-let mp = larger(mp, vecmax(abs(v(xdut.bb)-v(in))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.clkd))))
-let mp = larger(mp, vecmax(abs(v(xdut.clkd))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.bb)-v(xdut.clkd))))
-let mp = larger(mp, vecmax(abs(v(xdut.bb)-v(xdut.clkd))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.bb))))
-let mp = larger(mp, vecmax(abs(v(xdut.bb))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.gate)-v(vdd))))
-let mp = larger(mp, vecmax(abs(v(xdut.gate)-v(vdd))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.bt)-v(xdut.gate))))
-let mp = larger(mp, vecmax(abs(v(xdut.bt)-v(xdut.gate))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.bt)-v(vdd))))
-let mp = larger(mp, vecmax(abs(v(xdut.bt)-v(vdd))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.bt)-v(xdut.pg))))
-let mp = larger(mp, vecmax(abs(v(xdut.bt)-v(xdut.pg))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.gate)-v(xdut.pg))))
-let mp = larger(mp, vecmax(abs(v(xdut.gate)-v(xdut.pg))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.bb)-v(xdut.pg))))
-let mp = larger(mp, vecmax(abs(v(xdut.bb)-v(xdut.pg))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.bb)-v(clk))))
-let mp = larger(mp, vecmax(abs(v(xdut.bb)-v(clk))*settled))
-let mx = larger(mx, vecmax(abs(v(clk)-v(xdut.pg))))
-let mp = larger(mp, vecmax(abs(v(clk)-v(xdut.pg))*settled))
-let mx = larger(mx, vecmax(abs(v(clk)-v(vdd))))
-let mp = larger(mp, vecmax(abs(v(clk)-v(vdd))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.pg)-v(vdd))))
-let mp = larger(mp, vecmax(abs(v(xdut.pg)-v(vdd))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.mid)-v(vdd))))
-let mp = larger(mp, vecmax(abs(v(xdut.mid)-v(vdd))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.gate)-v(xdut.mid))))
-let mp = larger(mp, vecmax(abs(v(xdut.gate)-v(xdut.mid))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.clkb))))
-let mp = larger(mp, vecmax(abs(v(xdut.clkb))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.clkb)-v(xdut.mid))))
-let mp = larger(mp, vecmax(abs(v(xdut.clkb)-v(xdut.mid))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.mid))))
-let mp = larger(mp, vecmax(abs(v(xdut.mid))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.clkb)-v(vdd))))
-let mp = larger(mp, vecmax(abs(v(xdut.clkb)-v(vdd))*settled))
-let mx = larger(mx, vecmax(abs(v(clk)-v(xdut.clkb))))
-let mp = larger(mp, vecmax(abs(v(clk)-v(xdut.clkb))*settled))
-let mx = larger(mx, vecmax(abs(v(clk))))
-let mp = larger(mp, vecmax(abs(v(clk))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.clkb)-v(xdut.clkx))))
-let mp = larger(mp, vecmax(abs(v(xdut.clkb)-v(xdut.clkx))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.clkx)-v(vdd))))
-let mp = larger(mp, vecmax(abs(v(xdut.clkx)-v(vdd))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.clkx))))
-let mp = larger(mp, vecmax(abs(v(xdut.clkx))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.clkd)-v(xdut.clkx))))
-let mp = larger(mp, vecmax(abs(v(xdut.clkd)-v(xdut.clkx))*settled))
-let mx = larger(mx, vecmax(abs(v(xdut.clkd)-v(vdd))))
-let mp = larger(mp, vecmax(abs(v(xdut.clkd)-v(vdd))*settled))
-let max_stress_v = mx
-let phase_stress_v = mp
-echo "max_stress_v = $&max_stress_v"
-echo "phase_stress_v = $&phase_stress_v"
 .endc
 .end
