@@ -23,27 +23,27 @@ T {CLK high closes the switch (0 to VDD from a kit buffer). GATE is boosted to a
 T {No device sees more than VDD between any two terminals. The clock logic runs between VDDL and VSS so that its} -1500 -830 0 0 0.25 0.25 {}
 T {edge overshoots stay inside the supply, the gate discharge cascode sits on VDDM and XCB is charged to VDDB.} -1500 -800 0 0 0.25 0.25 {}
 T {logic supplies} -1500 -520 0 0 0.2 0.2 {}
-C {cells/sh_pmos.sym} -1400 -420 0 0 {name=MRB l=0.8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06}
+C {cells/sh_pmos.sym} -1400 -420 0 0 {name=MRB l=0.27u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06}
 C {devices/lab_pin.sym} -1380 -390 1 0 {name=l6 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} -1420 -420 0 0 {name=l7 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} -1380 -450 3 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1380 -420 0 1 {name=l9 sig_type=std_logic lab=VDD}
-C {cells/sh_pmos.sym} -1400 -310 0 0 {name=MRM l=1.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06}
+C {cells/sh_pmos.sym} -1400 -310 0 0 {name=MRM l=0.4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06}
 C {devices/lab_pin.sym} -1380 -280 1 0 {name=l10 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} -1420 -310 0 0 {name=l11 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} -1380 -340 3 0 {name=l12 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} -1380 -310 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {cells/sh_pmos.sym} -1400 -200 0 0 {name=MRL l=0.6u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.45e-13 ad=1.45e-13 ps=1.58e-06 pd=1.58e-06}
+C {cells/sh_pmos.sym} -1400 -200 0 0 {name=MRL l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.45e-13 ad=1.45e-13 ps=1.58e-06 pd=1.58e-06}
 C {devices/lab_pin.sym} -1380 -170 1 0 {name=l14 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -1420 -200 0 0 {name=l15 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} -1380 -230 3 0 {name=l16 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} -1380 -200 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {cells/sh_pmos.sym} -1400 -90 0 0 {name=MRS l=2.4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=8.7e-14 ad=8.7e-14 ps=1.18e-06 pd=1.18e-06}
+C {cells/sh_pmos.sym} -1400 -90 0 0 {name=MRS l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=8.7e-14 ad=8.7e-14 ps=1.18e-06 pd=1.18e-06}
 C {devices/lab_pin.sym} -1380 -60 1 0 {name=l18 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} -1420 -90 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1380 -120 3 0 {name=l20 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -1380 -90 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {cells/sh_nmos.sym} -1400 20 0 0 {name=MRG l=2.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.7e-14 ad=8.7e-14 ps=1.18e-06 pd=1.18e-06}
+C {cells/sh_nmos.sym} -1400 20 0 0 {name=MRG l=0.93u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.7e-14 ad=8.7e-14 ps=1.18e-06 pd=1.18e-06}
 C {devices/lab_pin.sym} -1380 -10 3 0 {name=l22 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} -1420 20 0 0 {name=l23 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -1380 50 1 0 {name=l24 sig_type=std_logic lab=VSS}
@@ -51,14 +51,14 @@ C {devices/lab_pin.sym} -1380 20 0 1 {name=l25 sig_type=std_logic lab=VSS}
 T {triode, VDDB 0.04 V under VDD at ff} -1340 -430 0 0 0.16 0.16 {}
 T {triode, VDDM 0.11 V under} -1340 -320 0 0 0.16 0.16 {}
 T {triode, VDDL 0.18 V under} -1340 -210 0 0 0.16 0.16 {}
-T {saturated, 3 uA at tt} -1340 -100 0 0 0.16 0.16 {}
+T {saturated, 8 uA at tt} -1340 -100 0 0 0.16 0.16 {}
 T {triode, VSSL 0.1 V at ff} -1340 10 0 0 0.16 0.16 {}
 C {cells/sh_nmos.sym} -1100 -400 0 0 {name=MCDB l=7u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.03e-12 ad=2.03e-12 ps=1.458e-05 pd=1.458e-05}
 C {devices/lab_pin.sym} -1080 -430 3 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1120 -400 0 0 {name=l27 sig_type=std_logic lab=VDDB}
 C {devices/lab_pin.sym} -1080 -370 1 0 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1080 -400 0 1 {name=l29 sig_type=std_logic lab=VSS}
-C {cells/sh_nmos.sym} -1100 -290 0 0 {name=MCDM l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.7e-13 ad=8.7e-13 ps=6.58e-06 pd=6.58e-06}
+C {cells/sh_nmos.sym} -1100 -290 0 0 {name=MCDM l=5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.45e-12 ad=1.45e-12 ps=1.058e-05 pd=1.058e-05}
 C {devices/lab_pin.sym} -1080 -320 3 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1120 -290 0 0 {name=l31 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} -1080 -260 1 0 {name=l32 sig_type=std_logic lab=VSS}
@@ -189,11 +189,11 @@ C {devices/lab_pin.sym} 280 -270 1 0 {name=l87 sig_type=std_logic lab=VSSL}
 C {devices/lab_pin.sym} 280 -400 0 1 {name=l88 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 -300 0 1 {name=l89 sig_type=std_logic lab=VSS}
 T {drive MGD, MCL, MPK, MPU} -380 -250 0 0 0.16 0.16 {}
-T {TGON = not (CK0 or CK6): on from CK6 to CK0} -900 -160 0 0 0.2 0.2 {}
+T {TGON = not (CK0 or CK6): on from CK6 to CK0, high at VDDM for MTN at mid inputs on a low supply} -900 -160 0 0 0.2 0.2 {}
 C {cells/sh_pmos.sym} -860 -100 0 0 {name=MTOP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06}
 C {devices/lab_pin.sym} -840 -70 1 0 {name=l90 sig_type=std_logic lab=TGS}
 C {devices/lab_pin.sym} -880 -100 0 0 {name=l91 sig_type=std_logic lab=CK0}
-C {devices/lab_pin.sym} -840 -130 3 0 {name=l92 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -840 -130 3 0 {name=l92 sig_type=std_logic lab=VDDM}
 C {devices/lab_pin.sym} -840 -100 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {cells/sh_pmos.sym} -860 0 0 0 {name=MTOP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06}
 C {devices/lab_pin.sym} -840 30 1 0 {name=l94 sig_type=std_logic lab=TGON}
@@ -288,7 +288,7 @@ N -730 650 -580 650 {}
 C {devices/lab_pin.sym} -580 650 0 1 {name=l146 sig_type=std_logic lab=MID}
 T {cascode, MID stays below VDDM} -1050 660 0 0 0.16 0.16 {}
 T {MCLE lifts MID before MGD lets go, so GATE does not dip below VSS} -780 700 0 0 0.16 0.16 {}
-C {cells/sh_pmos.sym} -300 500 0 0 {name=MPU l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06}
+C {cells/sh_pmos.sym} -300 500 0 0 {name=MPU l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.625e-13 ad=3.625e-13 ps=3.08e-06 pd=3.08e-06}
 C {devices/lab_pin.sym} -320 500 0 0 {name=l147 sig_type=std_logic lab=CK3}
 C {devices/lab_pin.sym} -280 470 3 0 {name=l148 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -280 500 0 1 {name=l149 sig_type=std_logic lab=VDD}
@@ -296,7 +296,7 @@ C {cells/sh_nmos.sym} -300 600 0 0 {name=MPK l=0.13u w=0.5u ng=1 m=1 model=sg13_
 C {devices/lab_pin.sym} -320 600 0 0 {name=l150 sig_type=std_logic lab=CK3}
 C {devices/lab_pin.sym} -280 630 1 0 {name=l151 sig_type=std_logic lab=BB}
 C {devices/lab_pin.sym} -280 600 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {cells/sh_nmos.sym} -150 600 0 0 {name=MPG l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.7e-14 ad=8.7e-14 ps=1.18e-06 pd=1.18e-06}
+C {cells/sh_nmos.sym} -150 600 0 0 {name=MPG l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=8.7e-14 ad=8.7e-14 ps=1.18e-06 pd=1.18e-06}
 C {devices/lab_pin.sym} -170 600 0 0 {name=l153 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} -130 630 1 0 {name=l154 sig_type=std_logic lab=BB}
 C {devices/lab_pin.sym} -130 600 0 1 {name=l155 sig_type=std_logic lab=VSS}
@@ -309,10 +309,10 @@ C {devices/lab_pin.sym} -1220 750 0 0 {name=l157 sig_type=std_logic lab=BBON}
 C {devices/lab_pin.sym} -1180 780 1 0 {name=l158 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1180 750 0 1 {name=l159 sig_type=std_logic lab=VSS}
 N -1180 720 -1050 720 {}
-C {cells/sh_nmos.sym} -920 830 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06}
+C {cells/sh_nmos.sym} -920 830 0 0 {name=MTN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.45e-13 ad=1.45e-13 ps=1.58e-06 pd=1.58e-06}
 C {devices/lab_pin.sym} -940 830 0 0 {name=l160 sig_type=std_logic lab=TGON}
 C {devices/lab_pin.sym} -900 830 0 1 {name=l161 sig_type=std_logic lab=VSS}
-C {cells/sh_pmos.sym} -770 830 0 0 {name=MTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.8e-13 ad=5.8e-13 ps=4.58e-06 pd=4.58e-06}
+C {cells/sh_pmos.sym} -770 830 0 0 {name=MTP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9e-13 ad=2.9e-13 ps=2.58e-06 pd=2.58e-06}
 C {devices/lab_pin.sym} -790 830 0 0 {name=l162 sig_type=std_logic lab=TGOFF}
 C {devices/lab_pin.sym} -750 830 0 1 {name=l163 sig_type=std_logic lab=VDD}
 N -1050 590 -1050 800 {}
@@ -328,7 +328,7 @@ T {BB follows IN while closed and is let go before MBB pulls it down} -950 920 0
 C {cells/sh_nmos.sym} -420 830 0 0 {name=MSW l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.64e-13 ad=4.64e-13 ps=3.78e-06 pd=3.78e-06}
 C {devices/lab_pin.sym} -440 830 0 0 {name=l166 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} -400 830 0 1 {name=l167 sig_type=std_logic lab=VSS}
-C {cells/sh_nmos.sym} -270 830 0 0 {name=MDM l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.19e-13 ad=3.19e-13 ps=2.78e-06 pd=2.78e-06}
+C {cells/sh_nmos.sym} -270 830 0 0 {name=MDM l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.06e-13 ad=4.06e-13 ps=3.38e-06 pd=3.38e-06}
 C {devices/lab_pin.sym} -290 830 0 0 {name=l168 sig_type=std_logic lab=COMP}
 C {devices/lab_pin.sym} -250 830 0 1 {name=l169 sig_type=std_logic lab=VSS}
 N -400 800 -250 800 {}

@@ -63,13 +63,14 @@ echo "ron_036_ohm = $&ron_036_ohm"
 echo "ron_055_ohm = $&ron_055_ohm"
 echo "ron_074_ohm = $&ron_074_ohm"
 
-* injection step at opening, OUT at the clock input edge against OUT 3 ns later
+* injection step at opening, OUT at the clock input edge against OUT 4.8 ns later, after the dummy's
+* compensation at ss_cold and before IN moves at 85 ns
 meas tran vb_hi find v(out) at=80n
-meas tran va_hi find v(out) at=83n
+meas tran va_hi find v(out) at=84.8n
 meas tran vb_lo find v(out) at=2140n
-meas tran va_lo find v(out) at=2143n
+meas tran va_lo find v(out) at=2144.8n
 meas tran vb_mid find v(out) at=2200n
-meas tran va_mid find v(out) at=2203n
+meas tran va_mid find v(out) at=2204.8n
 let inj_mv = (va_mid - vb_mid)*1e3
 let inj_lo_mv = (va_lo - vb_lo)*1e3
 let inj_hi_mv = (va_hi - vb_hi)*1e3
@@ -82,6 +83,5 @@ meas tran vd0 find v(out) at=90n
 meas tran vd1 find v(out) at=2090n
 let droop_off_mv = abs(vd1 - vd0)*1e3
 echo "droop_off_mv = $&droop_off_mv"
-
 .endc
 .end
