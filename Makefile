@@ -12,6 +12,7 @@ include mk/layout.mk
 include mk/crossed.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/stress.mk
 
 all: netlists rtl layout
 
