@@ -80,25 +80,27 @@ rhgp hgp xch.gp 1g
 lgn hgcm hgn 1meg
 rhgn hgn xch.gn 1g
 
-* boost capacitors of the closed samplers at 0.9 VDD above the column (0.903 in a tt transient)
+* gates of the closed samplers at 0.9 VDD above the column. The helper holds the gate itself: the
+* sampler's bootstrap is a latch in DC (PG low keeps GATE high), and with only the boost capacitor held
+* the whole channel's operating point failed to converge at -40 C.
 bbsrt hbsrt 0 v = v(xch.cola) + {boost}*v(vdd)
 bbsrb hbsrb 0 v = v(xch.colb) + {boost}*v(vdd)
 bbsst hbsst 0 v = v(xch.cola) + {boost}*v(vdd)
 bbssb hbssb 0 v = v(xch.colb) + {boost}*v(vdd)
 lbsrt hbsrt hlsrt 1meg
-rhsrt hlsrt xch.xsrt.bt 1g
+rhsrt hlsrt xch.xsrt.gate 1g
 lbsrb hbsrb hlsrb 1meg
-rhsrb hlsrb xch.xsrb.bt 1g
+rhsrb hlsrb xch.xsrb.gate 1g
 lbsst hbsst hlsst 1meg
-rhsst hlsst xch.xsst.bt 1g
+rhsst hlsst xch.xsst.gate 1g
 lbssb hbssb hlssb 1meg
-rhssb hlssb xch.xssb.bt 1g
+rhssb hlssb xch.xssb.gate 1g
 
 * starting point for the loops closed through the helpers
 .nodeset v(xch.cola)=0.55 v(xch.colb)=0.55 v(pda)=0.55 v(pdb)=0.55 v(xch.xpix.sa)=0.25 v(xch.xpix.sb)=0.25
 .nodeset v(xch.xtia.inp)=0.55 v(xch.xtia.inn)=0.55 v(xch.xtia.cmc)=0.25
-.nodeset v(ibias)=0.33 v(xch.vbnc)=0.58 v(xch.vbncm)=0.25 v(xch.vbnpix)=0.29 v(xch.vbnt)=0.29
-.nodeset v(xch.vbp)={vdd-0.54} v(xch.vbpc)={vdd-0.67} v(xch.vbps)={vdd-0.74}
+.nodeset v(ibias)=0.33 v(xch.vbnc)=0.42 v(xch.vbncm)=0.25 v(xch.vbnpix)=0.29 v(xch.vbnt)=0.29
+.nodeset v(xch.vbp)={vdd-0.54} v(xch.vbpc)={vdd-0.55} v(xch.vbps)={vdd-0.74}
 
 * temperature and diode node capacitance, for the figures
 btemp tmon 0 v = temper
@@ -156,7 +158,10 @@ alter rhst 1
 alter rhsb 1
 op
 let col_cm_reset_mv = 1e3*(0.5*(v(xch.cola) + v(xch.colb)) - v(vcmo))
-let boost_reset = min(v(xch.xsrt.gate) - v(xch.cola), v(xch.xsrb.gate) - v(xch.colb))/v(vdd)
+* a gate helper on a missing net would hold a node of its own, and the plates would float: the boost
+* only counts where the plates follow their columns
+let plates_reset = abs(v(xch.rt) - v(xch.cola)) lt 1m and abs(v(xch.rb) - v(xch.colb)) lt 1m
+let boost_reset = plates_reset*min(v(xch.xsrt.gate) - v(xch.cola), v(xch.xsrb.gate) - v(xch.colb))/v(vdd)
 print col_cm_reset_mv boost_reset
 
 * reset loop for the model: diode differential per current out of PDA, and the loop's corner
@@ -191,7 +196,8 @@ alter rhrt 1
 alter rhrb 1
 op
 let col_cm_integrate_mv = 1e3*(0.5*(v(xch.cola) + v(xch.colb)) - v(vcmo))
-let boost_integrate = min(v(xch.xsst.gate) - v(xch.cola), v(xch.xssb.gate) - v(xch.colb))/v(vdd)
+let plates_integrate = abs(v(xch.st) - v(xch.cola)) lt 1m and abs(v(xch.sb) - v(xch.colb)) lt 1m
+let boost_integrate = plates_integrate*min(v(xch.xsst.gate) - v(xch.cola), v(xch.xssb.gate) - v(xch.colb))/v(vdd)
 print boost_integrate
 let temp = v(tmon)
 let c_pd = v(cpdmon)
