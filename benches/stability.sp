@@ -4,6 +4,9 @@ stability: OTA differential and common-mode loops and the active-reset loop with
 
 .param vdd=1.2 vcm_ota=0.55 vcm_cds=0.92 ibias=10u
 .param lhelp=1e4 ropen=1e15
+* the frozen states' operating points start from gmin stepping: a first plain Newton pass ended in a
+* point that neither gmin nor source stepping could leave at ff, -40 C with the sampler's inner rails
+.option noopiter
 * a closed sh_bootswitch holds its gate 0.9 vdd above its input (transient, every corner)
 .param boost=0.9
 
@@ -81,13 +84,13 @@ xhst xch.st sw3 helper
 rsw4 vcmc sw4 {ropen}
 xhsb xch.sb sw4 helper
 rsw5 tbta sw5 {ropen}
-xhbsrt xch.xsrt.bt sw5 helper
+xhbsrt xch.xsrt.gate sw5 helper
 rsw6 tbtb sw6 {ropen}
-xhbsrb xch.xsrb.bt sw6 helper
+xhbsrb xch.xsrb.gate sw6 helper
 rsw7 tbta sw7 {ropen}
-xhbsst xch.xsst.bt sw7 helper
+xhbsst xch.xsst.gate sw7 helper
 rsw8 tbtb sw8 {ropen}
-xhbssb xch.xssb.bt sw8 helper
+xhbssb xch.xssb.gate sw8 helper
 vhpda thpda 0 0
 rsw9 thpda sw9 {ropen}
 xhpda pda sw9 helper
@@ -119,7 +122,7 @@ ipkb pdb 0 pwl(0 0 5n 0 5.05n 2.5u 5.4n 2.5u 5.45n 0)
 
 .control
 set num_threads=1
-save xch.cola xch.colb xch.xtia.inp xch.xtia.inn xch.xtia.cmc pda pdb vdd xch.xsrt.gate xch.xsrb.gate xch.xsst.gate xch.xssb.gate
+save xch.cola xch.colb xch.xtia.inp xch.xtia.inn xch.xtia.cmc pda pdb vdd xch.xsrt.gate xch.xsrb.gate xch.xsst.gate xch.xssb.gate xch.rt xch.rb xch.st xch.sb
 
 * reset state before the reset sample: RST high, SR closed on C_R, C_S cleared
 alter erst gain=1
@@ -147,7 +150,8 @@ alter rsw12 = 1
 op
 let col_cm_rst_v = 0.5*(v(xch.cola) + v(xch.colb))
 let pd_rst_v = 0.5*(v(pda) + v(pdb))
-let boost_rst = min(v(xch.xsrt.gate) - v(xch.cola), v(xch.xsrb.gate) - v(xch.colb))/v(vdd)
+let plates_rst = abs(v(xch.rt) - v(xch.cola)) lt 1m and abs(v(xch.rb) - v(xch.colb)) lt 1m
+let boost_rst = plates_rst*min(v(xch.xsrt.gate) - v(xch.cola), v(xch.xsrb.gate) - v(xch.colb))/v(vdd)
 set rst_op = $curplot
 
 * reset loop settling after the packet: tau_L is the time to fall for good below e^-9 of the peak,
@@ -271,7 +275,8 @@ alter rsw9 = 1
 alter rsw10 = 1
 op
 let col_cm_int_v = 0.5*(v(xch.cola) + v(xch.colb))
-let boost_int = min(v(xch.xsst.gate) - v(xch.cola), v(xch.xssb.gate) - v(xch.colb))/v(vdd)
+let plates_int = abs(v(xch.st) - v(xch.cola)) lt 1m and abs(v(xch.sb) - v(xch.colb)) lt 1m
+let boost_int = plates_int*min(v(xch.xsst.gate) - v(xch.cola), v(xch.xssb.gate) - v(xch.colb))/v(vdd)
 set int_op = $curplot
 
 * differential current into the columns
@@ -362,8 +367,9 @@ let ota_pm_deg = min(ota_int_pm, ota_rst_pm)
 let cm_pm_deg = min(cm_int_pm, cm_rst_pm)
 let reset_pm_deg = reset_pm
 
-* a closed sampler's gate sits about 0.9 vdd above its input. Below 0.6 vdd a helper found no node
-* (extraction renames unlabelled nets) and the frozen state is not the frame's, so every margin is void.
+* a closed sampler's gate sits about 0.9 vdd above its input, and its plates follow their columns. A
+* helper that found no node (extraction renames unlabelled nets) leaves the plates floating, the boost
+* counts as 0, and the frozen state is not the frame's, so every margin is void.
 let sampler_boost = min({$rst_op}.boost_rst, {$int_op}.boost_int)
 if sampler_boost < 0.6
   echo "stability: closed samplers' gates at $&sampler_boost of vdd above their inputs, not boosted"
