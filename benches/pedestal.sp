@@ -58,6 +58,10 @@ vil6 il6 0 {vdd}
 .meas tran col_cm_signal_mv param='((cola_signal + colb_signal) / 2 - vcm_ota) * 1000'
 .meas tran col_cds_mv param='((cola_signal - colb_signal) - (cola_reset - colb_reset)) * 1000'
 
+* the clamp pulls the diodes to VCL after the reset sample, and the loop has two clocks to restore this
+* difference before release, so the part it misses shows in col_cds in proportion to it
+.meas tran col_reset_diff_mv param='(cola_reset - colb_reset) * 1000'
+
 * plates once both halves of each sampler are open (SR_T at k = 25, SS_T at k = S + 1), before the share
 .meas tran rt_held find v(xch.rt) at={tf + 130n}
 .meas tran rb_held find v(xch.rb) at={tf + 130n}

@@ -22,8 +22,8 @@ C {cells/sh_nmos.sym} -160 80 0 1 {name=M2A l=4u w=80u ng=4 m=1 model=sg13_lv_nm
 C {cells/sh_nmos.sym} 160 80 0 0 {name=M2B l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_nmos.sym} -580 -120 3 1 {name=M3A l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u}
 C {cells/sh_nmos.sym} 580 -120 1 0 {name=M3B l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u}
-C {cells/sh_nmos.sym} -420 -30 0 0 {name=M5A l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.32p ad=1.36p ps=9.16u pd=0.68u}
-C {cells/sh_nmos.sym} 420 -30 0 1 {name=M5B l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.32p ad=1.36p ps=9.16u pd=0.68u}
+C {cells/sh_nmos.sym} -420 -30 0 0 {name=M5A l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.29p ad=0.29p ps=1.58u pd=1.58u}
+C {cells/sh_nmos.sym} 420 -30 0 1 {name=M5B l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.29p ad=0.29p ps=1.58u pd=1.58u}
 C {cells/sh_nmos.sym} -760 -30 0 0 {name=M6A l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u}
 C {cells/sh_nmos.sym} 760 -30 0 1 {name=M6B l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u}
 C {sg13g2_pr/cap_cpara.sym} -660 420 0 0 {name=CWPA model=cparasitic C=3f spiceprefix=X}
@@ -122,7 +122,10 @@ T {reset switch to the OTA output: 4/0.3 keeps R_on
 near 1.5 kOhm at ss_cold, so the frozen term at
 release stays proportional to the photocurrent} -660 -230 0 0 0.16 0.16 {}
 T {diode clamp: L 0.3 passes 0.55 V at
-ss_cold} -430 45 0 0 0.16 0.16 {}
+ss_cold. 1/0.3 because the column clamp
+through M3 takes most of the drift current,
+and a small clamp kicks the diodes less
+at release (pedestal sigma 8 to 12% lower)} -430 45 0 0 0.16 0.16 {}
 T {output-line clamp} -790 45 0 0 0.16 0.16 {}
 T {matched half of M1A} 215 -75 0 0 0.16 0.16 {}
 T {matched tail} 215 120 0 0 0.16 0.16 {}
