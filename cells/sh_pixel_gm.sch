@@ -119,7 +119,7 @@ the folding node keeps V_DS above 0.45 V} -215 -75 0 1 0.16 0.16 {}
 T {tail 15 uA; L 4 holds the tail current
 when the diodes' common mode falls} -215 120 0 1 0.16 0.16 {}
 T {reset switch to the OTA output: 4/0.3 keeps R_on
-near 1.5 kOhm at ss_cold, so the frozen term at
+near 3.7 kOhm at ss_cold (0.9 kOhm at tt), so the frozen term at
 release stays proportional to the photocurrent} -660 -230 0 0 0.16 0.16 {}
 T {diode clamp: L 0.3 passes 0.55 V at
 ss_cold. 1/0.3 because the column clamp
