@@ -165,13 +165,27 @@ Reset switch on-resistance at ss_cold
   The decay at ss_cold then read 0.18 %FS (run in a copy of the tree), and 0.30 %FS in the whole sign-off
   run with the refresh fix below.
 
-Gate 8 compressed at ff, 1.08 V, 105 C (open)
-  In the crossed-corner runs the decay at ff, 105 C, 1.08 V reads 0.521 %FS: gate 8 (150 mV) is 1.6% low
-  against gates 10 and 12, and the other hot crossings show the same bend at 1.2 to 1.3%. A decay frame
-  lowers both diodes by 50 mV or more (common-mode tail and the reset switches' charge at release), the
-  column's common mode rises with it, and the high column reaches the top cascode's V_DSAT near 0.77 V at
-  1.08 V. Packets without the tail stay within 0.30 %FS there. A DC check with the columns forced to 0.78
-  and 0.34 V shows M10A 9 to 16 mV short at ss and ff, 105 C. Not fixed yet; it stands in signoff/pending.
+Gate 8 compressed at ff, 1.08 V, 105 C
+  In the crossed-corner runs on commit 88993c6 the decay at ff, 105 C, 1.08 V read 0.521 %FS: gate 8 (150
+  mV) was 1.6% low against gates 10 and 12. The cause first given here (the high column meeting the top
+  cascode's V_DSAT) did not separate the miss, since the same crossing with wcs passives passed at 0.441
+  %FS with less DC room on the cascodes. Probe frames of commit dc24cec (decay deck with the fold, column,
+  sink and source nodes saved, schematic with the extracted core) show the real cause. At the gate-8 signal
+  sample the diodes' common mode has fallen 98 mV (the common-mode tail, the signal on PDA and the release
+  charge), the pixel tails' sources follow it down by 76 mV, and each tail (gds 7.8 uS at ff, 105 C) gives
+  up 0.6 uA. The CMFB took that back only through a column common mode 27 mV above its reset level,
+  because its 50 fF sense caps reached a CMC node loaded by 0.3 pF of fold-sink gate. The high column stood
+  at 0.793 V with 0.115 V of V_SD on M10A. The passives set how far the bench's fixed light drives the
+  column: wcs capacitors lower the column gain by 5%, so gate 8 read 142.5 mV and the column stopped at
+  0.770 V. With the light raised 5.4% so that gate 8 reads 150.0 mV at wcs, the decay there read 0.520
+  %FS, the same miss. The resistor corner moved the fold node and the sinks' drain by about 25 mV through
+  the rppd drops of the cascode biases, which is why the DC margins looked worse at wcs.
+
+  Fix, in the circuit: V_DSAT replicas for both cascode biases (below), CMFB sense caps of 96 fF and fold
+  sinks of 12/0.5 um, so the same gate-8 frame raises the column common mode by 12 mV and leaves M10A
+  0.140 V of V_SD (probe frame, commit 66324cb). The decay there reads 0.414 %FS (0.376 with wcs passives),
+  and it is now a row of the project's own (function_ff_hot_low_supply). Gate 8 still reads about 1% low
+  against gates 10 and 12 at tt too (0.9% on commit dc24cec), a bend that no supply or corner removes.
 
 Frame timing
 ------------
@@ -252,6 +266,131 @@ Phase margin method
 
   The two methods agree within 0.2 degrees in margin and 2.5% in crossover. All three loops are near
   single-pole at crossover, so the 45 and 60 degree cases carry the check of loops closer to instability.
+
+Final channel: headroom and noise
+--------------------------------
+
+The entries below are from single benches at single corners (signoff sim) and probe decks on copies of
+the channel, schematic with the extracted core, between commits dc24cec and 66324cb.
+
+Cascode biases from rppd drops
+  The top cascode's gate came from a 57 kOhm rppd drop under VDD and the bottom cascode's from a 23 kOhm
+  drop over VSS, so the fold node and the sinks' drain moved with the resistor corner. A DC deck with the
+  columns forced to 0.76 and 0.34 V at 1.08 V and 105 C gave M10A +3.6 mV and M11B +3.8 mV of V_DS over
+  V_DSAT with bcs resistors, -21 and -22 mV with wcs, while the fold sources kept +29 to +52 mV and the sinks
+  +55 to +80 mV. Fix: each drop is a narrow PMOS or NMOS (MPR 1.3/0.5 um, MNR 0.7/0.5 um) whose gate is the
+  bias itself, under a diode at the cascode's own current density (MP5 30/0.5, MN7 12/0.5 um). In weak
+  inversion the narrow device's V_DS tracks U_T, as the V_DSAT of the devices it stands for does. The same
+  DC deck now gives M10A +10.7 mV, M11B +21.5 mV, fold sources +22 mV and sinks +36 mV at ff, 105 C, 1.08 V
+  with either resistor corner, and every device at least +6 mV at tt and ss_cold. The bottom gained 18 mV
+  (bcs) and 44 mV (wcs); the top gained 7 and 32 mV. The top cannot gain more: at 1.08 V a column at 0.76 V
+  leaves 0.32 V for two weak-inversion saturation voltages of 0.150 and 0.137 V at 105 C. M10 at 80/0.5 um
+  moved 2 mV of it from the fold sources to the cascode and was not kept.
+
+Bottom cascode bias that stopped the stability bench
+  MNR at 1 um and 0.8 um (sinks 12 to 28 mV over V_DSAT) made the stability bench's first transient stop
+  at 0.5 ps with 'timestep too small' at one or two of its six corner and temperature points (tt at -40 C,
+  tt and ss_cold at 105 C), while the explicit operating point before it was sound (columns at 0.554 V).
+  No circuit fault was found. MNR at 0.7 um leaves the sinks 36 mV and runs at every point.
+
+Readout noise, three attempts
+  The noise bench on commit dc24cec gave 189.1 e- at tt, of which the OTA term 165.6 e-. Its largest
+  contributors were the fold sources M5 and M9 (39 uA a side in weak inversion), the fold sinks and the two
+  pairs with their tails. The column's noise is integrated over its own bandwidth in the integrate state
+  (tau_col 41 ns at tt), and is referred to the diode through G_m of the pixel pair, which the 8 kOhm
+  degeneration held at about 0.14 mS.
+  Attempt 1, RDEG and RDO at 4 kOhm: 161.9 e- at tt, tau_col 32 ns.
+  Attempt 2, both at 2 kOhm (G_m near 0.25 mS): 146.7 e- at tt, tau_col 27.5 ns. The faster column lets
+  more noise through.
+  Attempt 3, 2 kOhm with the column's bandwidth brought back by load capacitance: 134.7 e- at tt with 216
+  fF CMFB sense caps (tau_col 35 ns), and 133.5 e- at tt as kept (96 fF sense caps and 54 fF across the
+  columns, tau_col 36 ns at tt and 49 ns at ss_cold, 105 C). The worst corner gives 152.6 e- (ss_cold,
+  105 C). Both targets of the release are met: 150 e- at tt and 200 e- at every corner.
+  The OTA input pair copies the pixel's, so the column gain stays a ratio of capacitors and the
+  pair's curvature still cancels. The conversion gain per charge packet moved from 2.045 to about 2.12
+  uV/e- at tt, since G_m now holds a smaller frozen term at release (decay-to-packet ratio 1.165 against
+  1.233). Linearity and the function rows kept their margin (0.25 and 0.35 %FS at worst).
+
+Pixel input capacitance with less degeneration
+  With 2 kOhm between the sources the pair's gate-source capacitance is bootstrapped less, and the
+  pixel's input capacitance measured by the noise bench rose from 58.8 to 67 fF at tt (65 to 70 fF over
+  the corners). The photodiode model's junction is 200 fF less that figure, as its comment requires, so
+  c_in_pix is now 67 fF and each diode node totals 200 fF again. The noise bench sets the junction per
+  corner from its own measurement and was not affected.
+
+CMFB refresh that did not converge before the first frame
+  With 216 fF sense caps and 103 fF refresh caps behind 0.5/0.3 um switches, the linearity bench's first
+  frame at ss, 105 C read 0.41 %FS low: the refresh switches (about 30 kOhm) did not settle the refresh caps
+  in a 5 ns phase, and the column common mode was still 28 mV low at the first frame. Refresh switches of
+  2/0.3 um settled it, but their charge made a 30 mV ripple on the column common mode while the sequencer
+  idles, and the start-up row was missed at every corner (20 to 47 mV against 20 mV). The 103 fF refresh
+  caps also kicked the CMFB reference VBNCM to -0.14 V each cycle, so VBNCM has a 0.5 pF decoupling cap
+  now. Kept: sense caps 96 fF, refresh caps 45 fF, 0.5/0.3 um switches, and the noise bandwidth from a 54
+  fF cap across the columns, which the CMFB does not see. Start-up reads 15 to 16 mV of late deviation.
+
+Sampler stress, pedestal and the frozen states
+---------------------------------------------
+
+The entries below are from block decks of the drawn sampler (extracted), the pedestal bench and the noise
+and stability benches, between commits 66324cb and 79e6e9d.
+
+Sampler over-stress at turn-off
+  The drawn sampler put 20 of its 21 devices over 1.32 V at ff, -40 C, 1.32 V, worst 1.642 V (MGC, the
+  gate-discharge cascode, with the input at 1.1 V), and 1.386, 1.260 and 1.504 V at tt, ss_cold and ff_hot
+  in its block bench. The gate was pulled down through MGC while its bottom plate still sat at the input,
+  and BB undershot below VSS when the discharge cascode let go. Fix: the clock logic runs on inner rails
+  from a MOS divider (VDDB, VDDM, VDDL, VSSL, about 8 uA a sampler at tt), at turn-off the input
+  transmission gate opens first, the bottom plate is grounded next, and only then is the gate discharged
+  through a device held on VDDM; at turn-on the discharge node is lifted first. A dummy on the output
+  driven from VSSL to VDD takes back the main switch's charge. The stress deck
+  (benches/blocks/bootswitch_stress.sp) steps the input from 0.3 V to 1.22 V, the highest level the column
+  reaches at 1.32 V (overload frames at four times full scale: 1.219 V at ff, -40 C, a clip), and reads
+  1.252 to 1.299 V over the corners at -40 and 105 C. The cost is a larger cell (2121 um2 against 448),
+  33 uA more supply current in the channel, an opening that moves with the input (0.16 to 0.8 ns after the
+  clock edge on the schematic) and slower closing (settling 6.3 to 11.8 ns against 4.4 to 5.5). The
+  tracking error improved (3.47 mV at tt, worst 4.05 mV against 5.57).
+
+Sampler versions that did not work
+  A version whose gate fed the bottom plate through a latch was bistable and pulled VDDL down. A resistor
+  divider for the inner rails failed extraction (Magic dropped the resistor layers). A PMOS dummy leaked.
+  2.4 fF of wiring between the input and the bottom plate raised the extracted tracking error to 6.7 mV,
+  which a smaller, long-channel transmission gate removed.
+
+Standard-cell drivers over the supply
+  The whole-channel stress listing (make stress: one full-scale frame at ff, -40 C, 1.32 V, every device's
+  largest |V_GS|, |V_GD| and |V_DS|) finds 42 of 311 devices over 1.32 V, worst 1.362 V, all in the kit's
+  standard-cell drivers (sg13g2_buf_4, buf_1, inv_2, inv_4), mostly V_DS of 1.33 to 1.36 V during edges.
+  The worst device of the sampler reads 1.296 V. The kit's cells are used as they are. At four times full
+  scale with the schematic sh_cds the share step pulled SB to -0.13 V and the sampler's dummy to 1.417 V;
+  with the extracted sh_cds, which the channel uses, SB stays at +0.012 V and the sampler's worst device is
+  1.299 V, so the margin there is thin.
+
+Frozen states that no longer converged
+  With the new sampler the noise bench's operating points failed at -40 C (tt or ff, depending on small
+  changes): gmin and source stepping gave up, ngspice fell back to a transient operating point, and the
+  columns sat 188 to 205 mV off VCMO, which the bench's own check caught. The sampler's bootstrap is a latch
+  in DC (PG low holds GATE high), and the bench held only the boost capacitor. The helpers now hold the
+  closed samplers' gates, and the boost counts only where the plates follow their columns. The stability
+  bench still failed at ff, -40 C, where a first plain Newton pass ended in a point that neither gmin nor
+  source stepping could leave; it now starts from gmin stepping (option noopiter), and no operating point
+  of either bench falls back to a transient one at any corner.
+
+Pedestal spread from the clamp
+  The clamp pulls both diodes to VCL after the reset sample, and the loop has two clocks to restore its
+  offset before release, so the column's CDS difference is 0.85 to 1.06 times the column difference at
+  the reset sample, half or more of the pedestal's variance (pedestal bench, 8 samples at each corner,
+  hand-run copies of the same draws). A weaker diode clamp (M5 1/0.3 um against 8/0.3) kicks the diodes
+  less at release, while the column clamp through M3 still takes the drift current: sigma at ff_hot 1.102
+  to 1.016 mV over the 8 samples, and the 30 fixed samples read -4.47, -4.34 and -3.82 mV at ff_hot, tt and
+  ss_cold on the channel before the column's new biasing. Also tried: M3 at 2/0.3 um (sigma 1.039 mV, decay
+  0.599 %FS at ss_cold, R_on 9.3 kOhm), M3 3/0.3 with M5 1/0.3 (2 to 4% less sigma for a more resistive
+  reset switch, not taken), both clamps out (sigma 0.767 mV, decay 6.11 %FS), and a slow release through
+  300 kOhm in the reset gates (sigma 0.92 to 1.0 mV, decay 0.499 %FS at tt, since M3 then turns off at a
+  moment that follows the diode level). A larger follower lowered k_sh of the share block bench to 0.375
+  to 0.391 at ff_hot, too close to the share_gain row's 0.40, and was not taken. One more clock between
+  clamp and release (CLAMP_LEAD 3) cut sigma to 0.61 to 0.64 mV on a copy of the tree, but gate 8 then
+  reached 158 mV at ff_hot, past full scale, and the sequencer's benches and the model were not rerun; it
+  is not taken.
 
 Model and the benches around it
 -------------------------------

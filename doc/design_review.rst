@@ -214,3 +214,27 @@ last column come from the runs named in README.md unless a run is named here.
        Coverage is unchanged: 90 pedestal samples, every corner and temperature of each row.
      - CI time on a fresh clone, stated in README.md (1,313 s on 8 cores for commit a574501, with the model
        bench at three corners, the sequencer's bench around the model and its OpenROAD flow).
+   * - 22
+     - The sampler's gate-discharge cascode MGC reached 1.36 to 1.65 V of V_DS at turn-off (ff, -40 C, 1.32
+       V, input 0.76 to 1.10 V), BB undershot to -0.11 V so that MBB saw 1.43 V, and MGD, MCL and MPK reached
+       1.38 to 1.40 V; no row judged it.
+     - High
+     - The sampler's clock logic runs on inner rails from a MOS divider; at turn-off the input gate opens
+       first, the bottom plate is grounded, then the gate is discharged through a device held on VDDM
+       (design_notes.rst). Redrawn: DRC clean, LVS match, track_error 4.05 mV at worst.
+     - Row sampler_stress of signoff/shutterhold.toml on the extracted sampler (bench stress, input 0.3 V
+       to 1.22 V, the column's clip at 1.32 V), at every corner at -40 and 105 C, limit 1.32 V; make stress
+       lists every device of the channel over a full-scale frame at ff, -40 C, 1.32 V (design_notes.rst).
+   * - 23
+     - The crossed miss at ff, 105 C, 1.08 V (0.521 %FS) was blamed on the top cascode, but the same
+       crossing with wcs passives passed with less cascode room; at +-150 mV held M10B kept +22 / -2 mV and
+       M11A +2 / -25 mV of V_DS over V_DSAT (bcs / wcs).
+     - High
+     - Probe frames: the diodes' common mode falls 98 mV, the pixel tails give up 0.6 uA each, and the weak
+       CMFB let the column common mode rise 27 mV, so gate 8 at full scale put the high column at 0.793 V;
+       wcs capacitors only lowered the column gain 5% (the same light scaled to 150 mV at wcs read 0.520
+       %FS). Fix: cascode biases from V_DSAT replicas (no rppd drop), CMFB sense caps 96 fF and fold sinks
+       12/0.5 um (rise 12 mV). DC margins at 0.76/0.34 V, ff, 105 C, 1.08 V: M10A +10.7 mV, M11B +21.5 mV
+       at either resistor corner.
+     - Row function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V, limit 0.5 %FS) in CI; make crossed adds ff
+       with wcs passives and ss with bcs passives at 105 C and 1.08 V (doc/crossed_corners.rst).

@@ -5,7 +5,7 @@
 * each diode node totals 200 fF: the junction capacitor is 200 fF less the pixel's input capacitance,
 * which the noise bench measures at the integrate operating point (c_in_ff) with the Miller term included
 
-.param c_in_pix = 67f
+.param c_in_pix = 63f
 .param c_node = 200f
 
 * junction capacitors
