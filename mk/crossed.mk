@@ -18,7 +18,7 @@ crossing_ss_rc_bcs_hot := ss_rc_bcs 105 1.08
 
 CROSSINGS ?= ss_hot ff_cold ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_rc_bcs ff_rc_wcs ff_rc_wcs_low \
   ss_rc_bcs_hot
-BENCHES ?= decay linearity noise settle blk_cds stability blk_bootswitch follower
+BENCHES ?= decay linearity noise settle blk_cds stability blk_bootswitch stress follower
 
 # simulations at once: JOBS=N, or make's own -jN, else 6
 JOBS ?= $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),6)
