@@ -19,7 +19,7 @@ with parameters from block runs at the same corner. Unless another run is named,
 Design
 ------
 
-The pixel transconductor is a source-degenerated pair (M1A/B 20/1 um, rppd 8 kOhm between the sources).
+The pixel transconductor is a source-degenerated pair (M1A/B 20/1 um, rppd 2 kOhm between the sources).
 Its drains join the folding nodes of a folded-cascode OTA whose input stage is a copy of the pixel's, so the
 column gain is a ratio of two matched transconductors times a ratio of capacitors (C_F 25 fF, C_A 113 fF),
 and their curvature cancels. While the laser fires, each diode is held in active reset through the pixel's
@@ -30,6 +30,17 @@ switches do the sampling. C_R and C_S then share antiparallel across the followe
 half their difference there, and the plates' unequal parasitics cancel to first order. This active reset
 with the floating antiparallel share follows A 0.18-um CMOS Array Sensor for Integrated Time-Resolved
 Fluorescence Detection, Section III.A and III.B.
+
+The folded cascode runs its fold sources and sinks in weak inversion. Both cascode biases come from
+V_DSAT replicas: a narrow device whose gate is the bias itself, under a diode at the cascode's own current
+density, so that the fold node sits about five thermal voltages under VDD and the sinks' drain about five
+over VSS at every process, resistor and temperature corner. The switched-capacitor CMFB senses each column
+through 96 fF into a light CMC node (fold sinks 12/0.5 um), which holds the column common mode within
+about 12 mV when a bright frame lowers the diodes' common mode. A 54 fF capacitor across the columns sets
+the column's noise bandwidth (tau_col 36 ns at tt, 49 ns at ss_cold and 105 C), and the light degeneration
+keeps G_m of the pixel near 0.25 mS, which refers the column's noise to the diode. Each sampler runs its
+clock logic on inner rails from a MOS divider and opens its input gate, grounds its bottom plate and only
+then discharges its gate, so that no device sees more than 1.32 V between two terminals.
 
 .. list-table:: Signal chain at tt, 1.2 V, 27 C
    :header-rows: 1
@@ -70,13 +81,13 @@ Ports
      - Contents
    * - sh_pixel_gm
      - PDA PDB DA DB COLA COLB RST CLAMP VCL VBN VSS
-     - M1A/B 20/1 um at 15 uA with RDEG 8 kOhm between the sources and 15 uA tails (80/4 um); reset switches M3A/B (4/0.3 um) to the OTA outputs; clamps M5A/B (diodes) and M6A/B (OTA outputs) to VCL
+     - M1A/B 20/1 um at 15 uA with RDEG 2 kOhm between the sources and 15 uA tails (80/4 um); reset switches M3A/B (4/0.3 um) to the OTA outputs; clamps M5A/B (diodes, 1/0.3 um) and M6A/B (OTA outputs, 4/0.3 um) to VCL
    * - sh_tia
      - COLA COLB FA FB VCMO VICM XR CM1 CM2 VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS
-     - folded-cascode OTA whose folding nodes FA/FB take the pixel's drains; weak-inversion fold sources M5/M9 (96/1 um) and top cascodes M10 (40/0.5 um); input pair copies the pixel's; C_F 25 fF, C_A 113 fF; SC-CMFB with 50 fF sense and 25 fF refresh caps
+     - folded-cascode OTA whose folding nodes FA/FB take the pixel's drains; weak-inversion fold sources M5/M9 (96/1 um) and top cascodes M10 (40/0.5 um); fold sinks M12 (12/0.5 um); input pair copies the pixel's (RDO 2 kOhm); C_F 25 fF, C_A 113 fF; 54 fF across the columns; SC-CMFB with 96 fF sense and 45 fF refresh caps
    * - sh_bootswitch
      - IN OUT CLK VDD VSS
-     - 1.5/0.13 um NMOS with its own 0.2 pF boost capacitor; drawn (layout/sh_bootswitch.tcl)
+     - 1.6/0.13 um NMOS with its own 0.2 pF boost capacitor, clock logic on inner rails from a MOS divider, output dummy; drawn (layout/sh_bootswitch.tcl)
    * - sh_cds
      - RT RB ST SB GP GN SHRB SHSB CLRB VCMC VDD VSS
      - C_R and C_S 0.2 pF as 4 + 4 common-centroid units with 16 dummies, 50 fF share caps, PMOS share switches with their own lines for C_R (SHRB) and C_S (SHSB), PMOS clear switches (CLRB); all three lines active low; drawn (layout/sh_cds.tcl)
@@ -85,7 +96,7 @@ Ports
      - NMOS followers 30/2 um and sinks 30/4 um at 25 uA
    * - sh_bias
      - IBIAS VCMO VBNPIX VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS
-     - mirrors from the bench's 10 uA, cascode biases and the replica column that sets the CMFB reference
+     - mirrors from the bench's 10 uA, cascode biases from V_DSAT replicas (MPR, MNR), and the replica column that sets the CMFB reference, decoupled by 0.5 pF
    * - sh_channel (SPICE)
      - PDA PDB OUTP OUTN RST CLAMP XR SRT SRB SST SSB CLR SH CM1 CM2 IBIAS VCMO VCMC VDD VSS
      - the cells above with sg13g2_stdcell drivers on every control input; SH drives both share lines through their own inverters
@@ -307,10 +318,11 @@ budget/budget.py sums the thermal and kT/C terms by hand formula at each corner'
 CMOS Array Sensor for Integrated Time-Resolved Fluorescence Detection, Section IV, Eq. 11 to 18) and sets
 each beside the matching term of the noise bench's .noise runs. The table below was written by
 ``make budget`` (mk/budget.mk) from the noise bench at the three corners, each at its own temperature (27,
--40 and 105 C), on the schematic channel with the extracted core, on commit 88993c6; both columns are
-estimates. The hand formulas treat the two CDS samples as independent and open loop, so they err high, and
-their total at ff_hot (264.8 e-) is above the row's 250 e- while the .noise figure there is 198.2 e-. The
-follower term is the one where .noise is higher, since its sinks add to kT/C of the 1 pF load.
+-40 and 105 C), on the schematic channel with the extracted core, on commit e628ea9; both columns are
+estimates. The hand formulas treat the two CDS samples as independent and open loop and take the column's
+bandwidth from C_R or C_S, C_F in series with C_A, the CMFB sense caps and the cap across the columns, so
+they err high (170.9 e- at ff_hot against 144.1 e- from .noise). The follower term is the one where
+.noise is higher, since its sinks add to kT/C of the 1 pF load.
 
 .. list-table::
    :header-rows: 1
@@ -322,102 +334,102 @@ follower term is the one where .noise is higher, since its sinks add to kT/C of 
      - .noise / estimate
    * - tt
      - pixel pair, rppd and tails
-     - 104.5
-     - 62.4
-     - 0.597
+     - 63.2
+     - 42.4
+     - 0.670
    * - tt
      - OTA, column sources and CMFB
-     - 212.3
-     - 165.6
-     - 0.780
+     - 125.5
+     - 107.6
+     - 0.857
    * - tt
+     - kT/C of C_R and C_S
+     - 30.8
+     - 22.9
+     - 0.743
+   * - tt
+     - share and CLR kT/C
+     - 37.8
+     - 29.3
+     - 0.776
+   * - tt
+     - follower and its load
+     - 38.7
+     - 53.9
+     - 1.391
+   * - tt
+     - sum of squares
+     - 153.7
+     - 132.9
+     - 0.865
+   * - ss_cold
+     - pixel pair, rppd and tails
+     - 55.7
+     - 38.9
+     - 0.699
+   * - ss_cold
+     - OTA, column sources and CMFB
+     - 110.7
+     - 97.1
+     - 0.877
+   * - ss_cold
+     - kT/C of C_R and C_S
+     - 27.2
+     - 20.1
+     - 0.738
+   * - ss_cold
+     - share and CLR kT/C
+     - 32.9
+     - 28.6
+     - 0.868
+   * - ss_cold
+     - follower and its load
+     - 35.3
+     - 47.9
+     - 1.359
+   * - ss_cold
+     - sum of squares
+     - 135.7
+     - 120.2
+     - 0.886
+   * - ff_hot
+     - pixel pair, rppd and tails
+     - 70.8
+     - 47.4
+     - 0.669
+   * - ff_hot
+     - OTA, column sources and CMFB
+     - 139.7
+     - 115.9
+     - 0.830
+   * - ff_hot
      - kT/C of C_R and C_S
      - 34.0
-     - 20.5
-     - 0.603
-   * - tt
+     - 25.8
+     - 0.757
+   * - ff_hot
      - share and CLR kT/C
-     - 41.4
-     - 30.0
-     - 0.725
-   * - tt
-     - follower and its load
-     - 42.3
-     - 55.8
-     - 1.317
-   * - tt
-     - sum of squares
-     - 246.3
-     - 189.1
-     - 0.768
-   * - ss_cold
-     - pixel pair, rppd and tails
-     - 95.5
-     - 58.1
-     - 0.609
-   * - ss_cold
-     - OTA, column sources and CMFB
-     - 194.4
-     - 153.9
-     - 0.792
-   * - ss_cold
-     - kT/C of C_R and C_S
+     - 42.4
      - 29.9
-     - 17.7
-     - 0.592
-   * - ss_cold
-     - share and CLR kT/C
-     - 36.0
-     - 29.3
-     - 0.813
-   * - ss_cold
-     - follower and its load
-     - 38.6
-     - 49.6
-     - 1.286
-   * - ss_cold
-     - sum of squares
-     - 224.9
-     - 175.2
-     - 0.779
-   * - ff_hot
-     - pixel pair, rppd and tails
-     - 112.5
-     - 66.2
-     - 0.589
-   * - ff_hot
-     - OTA, column sources and CMFB
-     - 227.7
-     - 172.1
-     - 0.756
-   * - ff_hot
-     - kT/C of C_R and C_S
-     - 37.7
-     - 23.3
-     - 0.620
-   * - ff_hot
-     - share and CLR kT/C
-     - 46.5
-     - 30.5
-     - 0.655
+     - 0.705
    * - ff_hot
      - follower and its load
-     - 45.3
-     - 61.6
-     - 1.360
+     - 41.3
+     - 59.5
+     - 1.440
    * - ff_hot
      - sum of squares
-     - 264.8
-     - 198.2
-     - 0.748
-
+     - 170.9
+     - 144.1
+     - 0.844
 
 The largest term at every corner is the OTA's, with the column and fold sources that carry the pixel's and
-the OTA pair's DC. Those sources run in weak inversion without degeneration, so that the fold node sits one
-V_DSAT under VDD at 1.08 V and 105 C; each column node carries about 0.69 mS of noise conductance (budget
-script at ff_hot), more than the 0.3 mS that a 130 e- OTA term allows, which is why the 150 e- stretch row is missed. The noise
-bench's total at every corner and temperature is in the characteristics above (worst 209.3 e- at
-ss_cold, 105 C).
+the OTA pair's DC in weak inversion. Each column node carries 0.78 mS of noise conductance at tt (budget
+script), well above the 0.3 mS of the first plan, because the fold sources keep no degeneration for the
+column's headroom at 1.08 V. The noise is held down instead by G_m of the pixel (247 uS at tt with 2 kOhm
+between the sources, against about 140 uS with 8 kOhm), which refers the column's noise to the diode, and
+by the column's bandwidth, which the CMFB sense caps and the cap across the columns set (tau_col 36 ns at
+tt). The noise bench's total at every corner and temperature is in the characteristics above.
 
 .. image:: frame_tt.png
 
@@ -591,8 +603,8 @@ Layout
 
 sh_cds (69.85 by 59.15 um) places C_R and C_S as a common-centroid array of 4 + 4 units of 50 fF in a ring
 of 16 dummies; each share island carries one top and one bottom plate, and the extracted islands GP and GN
-each see 30.09 fF to everything else. sh_bootswitch (447.8 um2) places its 0.2 pF boost capacitor beside
-the switch. Both are drawn by Magic Tcl scripts (layout/, `make layout`) and pass DRC and LVS.
+each see 30.09 fF to everything else. sh_bootswitch (2121.4 um2) places its devices in columns with packed
+tracks, the MOS decoupling of its inner rails under the rows and its 0.2 pF boost capacitor beside them. Both are drawn by Magic Tcl scripts (layout/, `make layout`) and pass DRC and LVS.
 
 .. image:: sh_cds_layout.png
 
@@ -602,8 +614,9 @@ Crossed corners
 ---------------
 
 `make crossed` runs the block benches and the channel's benches at crossings of the corners, outside CI
-(doc/crossed_corners.rst has every figure). The table gives the main figures of the run on commit 88993c6,
-schematic with the extracted core; the circuit has not changed since.
+(doc/crossed_corners.rst has every figure). The table gives the main figures of the run on commit f023f88
+(99 runs, none failed, no row missed), schematic with the extracted core; the sampler's stress is its
+block deck on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -615,77 +628,103 @@ schematic with the extracted core; the circuit has not changed since.
      - Settling 0.1% (ns)
      - Margins OTA / CM / reset (deg)
      - Sink margin (mV)
+     - Sampler stress (V)
    * - ss, 105 C, 1.08 V
-     - 0.352
-     - 0.294
-     - 209.3
-     - 30.4
-     - 90.4 / 95.6 / 86.0
-     - 220.5
-   * - ff, -40 C, 1.32 V
+     - 0.301
      - 0.289
-     - 0.124
-     - 167.3
+     - 152
+     - 30.6
+     - 90.0 / 91.2 / 81.9
+     - 220
+     - 1.26
+   * - ff, -40 C, 1.32 V
+     - 0.355
+     - 0.285
+     - 113
      - 21.1
-     - 88.3 / 97.3 / 82.3
-     - 312.8
+     - 87.8 / 90.7 / 76.1
+     - 313
+     - 1.30
    * - ff, 105 C, 1.08 V
-     - 0.521 (missed)
-     - 0.279
-     - 195.0
+     - 0.398
+     - 0.273
+     - 143
      - 30.4
-     - 89.0 / 96.5 / 81.2
-     - 292.4
+     - 89.0 / 91.0 / 77.7
+     - 292
+     - 1.24
    * - sf, -40 C, 1.08 V
-     - 0.299
-     - 0.165
-     - 172.4
-     - 21.6
-     - 89.6 / 96.5 / 84.2
-     - 255.2
+     - 0.258
+     - 0.220
+     - 118
+     - 21.9
+     - 88.9 / 91.4 / 77.1
+     - 255
+     - 1.27
    * - sf, 105 C, 1.08 V
-     - 0.384
-     - 0.252
-     - 206.4
-     - 30.7
-     - 90.1 / 96.5 / 84.6
-     - 238.8
+     - 0.340
+     - 0.289
+     - 151
+     - 30.8
+     - 89.7 / 90.8 / 80.6
+     - 239
+     - 1.25
    * - fs, -40 C, 1.08 V
-     - 0.274
-     - 0.148
-     - 168.5
+     - 0.306
+     - 0.219
+     - 115
      - 20.9
-     - 89.1 / 96.7 / 84.0
-     - 290.8
+     - 88.5 / 91.7 / 77.7
+     - 291
+     - 1.27
    * - fs, 105 C, 1.08 V
-     - 0.443
-     - 0.297
-     - 200.8
+     - 0.338
+     - 0.247
+     - 146
      - 30.1
-     - 89.5 / 96.1 / 83.5
-     - 274.7
+     - 89.3 / 91.0 / 79.7
+     - 275
+     - 1.25
    * - ss MOS, bcs passives, -40 C, 1.08 V
-     - 0.346
-     - 0.184
-     - 170.2
-     - 21.8
-     - 89.6 / 97.3 / 81.5
-     - 237.0
+     - 0.245
+     - 0.291
+     - 121
+     - 21.9
+     - 89.2 / 92.5 / 74.2
+     - 237
+     - 1.28
+   * - ss MOS, bcs passives, 105 C, 1.08 V
+     - 0.335
+     - 0.345
+     - 154
+     - 31.3
+     - 89.9 / 91.5 / 79.3
+     - 220
+     - 1.26
    * - ff MOS, wcs passives, 105 C, 1.32 V
-     - 0.200
-     - 0.115
-     - 204.2
-     - 29.5
-     - 88.9 / 95.5 / 83.8
-     - 298.1
+     - 0.322
+     - 0.214
+     - 143
+     - 29.4
+     - 88.6 / 90.4 / 79.7
+     - 298
+     - 1.29
+   * - ff MOS, wcs passives, 105 C, 1.08 V
+     - 0.354
+     - 0.228
+     - 142
+     - 29.6
+     - 89.0 / 90.7 / 80.1
+     - 292
+     - 1.24
 
-The one miss is the decay at ff, 105 C, 1.08 V: gate 8 reads 1.6% low against gates 10 and 12, because the
-column's common mode rises with the diodes' and the high column meets the top cascode's V_DSAT.
+Every crossing meets every row. The decay at ff, 105 C, 1.08 V, which missed before the column's biasing
+was reworked (0.521 %FS on commit 88993c6), reads 0.398 %FS, and 0.354 %FS with wcs passives.
 
 Limits of this release
 ----------------------
 
-The readout noise stretch row (150 e- at tt) is missed at 189 e-: the fold sources run in weak inversion
-without degeneration for headroom, about 0.69 mS of noise conductance per column node. The crossed decay
-at ff, 105 C, 1.08 V misses the function rows by 0.021 %FS. signoff/pending lists both with everything else
-that is open.
+The model is linear and its gain agrees with the transistors within 0.05 to 1.6% over the corners; its
+pedestal spread leaves out the clamp's release kick. The kit's standard-cell drivers in the channel see up
+to 1.36 V between two terminals during edges at 1.32 V (make stress); the analog cells stay within 1.30 V.
+The column converter and the digital-CDS mode are not built yet; signoff/pending lists them.

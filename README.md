@@ -123,6 +123,7 @@ everything that failed stands in signoff/pending.
 | `make model-params` | the committed model parameters (model/tt/sh_model_params.svh) written again by the model bench at tt |
 | `make budget` | the noise bench at the three corners with the budget script's estimates beside the .noise terms (build/budget/budget.md) |
 | `make plots` | the datasheet's plots from a sign-off run's folder (PLOT_RUN, RUN_LABEL) |
+| `make stress` | one full-scale frame of the whole channel at ff, -40 C, 1.32 V, with every device's largest \|V_GS\|, \|V_GD\| and \|V_DS\| listed (build/stress); outside CI |
 | `make crossed` | the block benches and the channel's benches at crossings of the locked corners into doc/crossed_corners.rst; hours, so CI does not run it |
 
 ## Documents
