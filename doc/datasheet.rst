@@ -13,8 +13,8 @@ Every figure below carries its view and its run. "Schematic, extracted core" is 
 sequencer in the loop) with the extracted layouts of sh_cds and sh_bootswitch inside it. "Extracted" is a
 drawn cell alone, in its own configuration. "Model" is the real-number model (model/sh_channel_model.sv)
 with parameters from block runs at the same corner. Unless another run is named, figures come from
-`signoff run signoff/shutterhold.toml -j 8` on commit 378de16 ("the sign-off run" below) and from
-`signoff run` of signoff/sh_cds.toml and signoff/sh_bootswitch.toml on the same tree.
+the fresh-clone CI run of commit 8a210b7 ("the CI run" below): `signoff run` of signoff/shutterhold.toml,
+signoff/sh_cds.toml and signoff/sh_bootswitch.toml inside .ci/run.
 
 Design
 ------
@@ -51,15 +51,15 @@ then discharges its gate, so that no device sees more than 1.32 V between two te
      - View and run
    * - Diode node
      - junction capacitor plus the pixel's input (Miller term included)
-     - 200 fF, of which 58.8 fF is the pixel's
-     - noise deck's integrate state in the model bench; schematic, extracted core
+     - 200 fF, of which 62.8 fF is the pixel's
+     - noise deck's integrate state in the model bench; schematic, extracted core; CI run of commit 8a210b7
    * - Column
      - A_q = A_col (1 - f) / C_PD, f the share of a PDA step that PDB follows
-     - A_col -7.44 V/V, f 0.063, A_q 34.86 mV/fC
-     - the same run; a hand-run probe of the model bench's transistor frame reads 34.86 mV/fC
+     - A_col -8.20 V/V, f 0.112, A_q 36.41 mV/fC
+     - the same run
    * - Share
      - V_G = k_sh (V_S - V_R), samplers included
-     - k_sh 0.413
+     - k_sh 0.416
      - benches/blocks/cds_follower.sp in the model bench; schematic, extracted core
    * - Follower
      - V_out = A_sf V_G
@@ -67,7 +67,7 @@ then discharges its gate, so that no device sees more than 1.32 V between two te
      - the same block bench
    * - Conversion gain
      - A_q k_sh A_sf q, for a charge packet after release
-     - 2.045 uV/e- (transistors), 2.028 uV/e- (model)
+     - 2.128 uV/e- (transistors), 2.129 uV/e- (model)
      - model bench; schematic with extracted core, and model
 
 Ports
@@ -232,84 +232,85 @@ Characteristics
      - Worst over the corners run
      - Conditions, view and run
    * - Readout noise, diode reset excluded, referred to 200 fF
-     - 189.1 e- rms
-     - 209.3 e- rms (ss_cold at 105 C); limit 250
+     - 132.9 e- rms
+     - 152.0 e- rms (ss_cold at 105 C); limit 250, own limit 200
      - .noise estimate of frozen frame states at tt, ss_cold and ff_hot, each at -40 and 105 C; schematic,
-       extracted core; the sign-off run
+       extracted core; the CI run
    * - Conversion gain, charge packet after release
-     - 2.045 uV/e-
-     - 2.011 (ss_cold) to 2.089 (ff_hot)
-     - model bench's transistor frame; schematic, extracted core; the sign-off run
+     - 2.128 uV/e-
+     - 2.091 (ss_cold) to 2.182 (ff_hot)
+     - model bench's transistor frame; schematic, extracted core; the CI run
    * - Full scale
-     - +-150 mV differential, 73,300 e- (11.7 fC)
+     - +-150 mV differential, 70,500 e- (11.3 fC)
      -
      - from the conversion gain
    * - Gain of a gated 10 ns decay against a charge packet
-     - 1.233
-     - 1.219 (ss_cold) to 1.274 (ff_hot)
+     - 1.165
+     - 1.137 (ss_cold) to 1.209 (ff_hot)
      - model bench's transistor frame, gate delay 8; the reset loop's frozen term, the same for every gate
-       of a single exponential; schematic, extracted core
-   * - The same at 3 ns, light 22 ns after the laser marker
-     - 3.650
-     -
-     - `make model-short`, tt; schematic, extracted core. The model predicts 3.473
+       of a single exponential; schematic, extracted core; the CI run
    * - Tracking of a gated decay at gate delays 8, 10, 12, after dark subtraction and a fitted gain
-     - 0.28 %FS
-     - 0.30 %FS (ss_cold); limit 0.5
-     - decay bench, full-scale frame first; schematic, extracted core; the sign-off run
+     - 0.27 %FS
+     - 0.33 %FS (ff_hot); 0.40 %FS at ff, 105 C, 1.08 V; limit 0.5
+     - decay bench, full-scale frame first; schematic, extracted core; the CI run
    * - Nonlinearity over exactly +-150 mV held
-     - 0.14 %FS
-     - 0.18 %FS (ss_cold); limit 0.5
-     - linearity bench, ten packets scaled per corner; schematic, extracted core; the sign-off run
+     - 0.27 %FS
+     - 0.28 %FS (ss_cold); limit 0.5
+     - linearity bench, ten packets scaled per corner; schematic, extracted core; the CI run
    * - Held output settling, 0.1% of a 150 mV step
-     - 25.1 ns (21.1 at -40 C, 30.4 at 105 C)
-     - 30.4 ns (tt and ss_cold at 105 C); limit 50
-     - settle bench, timed from the SH input's 50% point; schematic, extracted core; the sign-off run
+     - 21.3 ns at -40 C, 30.4 ns at 105 C
+     - 30.6 ns (ss_cold at 105 C); limit 50
+     - settle bench, timed from the SH input's 50% point; schematic, extracted core; the CI run
    * - Held output settling, 0.01% of 150 mV
-     - 32.4 ns
-     - 40.2 ns (ss_cold at 105 C)
-     - settle bench; stretch row, limit 50
+     -
+     - 38.3 ns (ff_hot)
+     - settle bench; stretch row, limit 50; the CI run
    * - Shortest integration for a settled column
      - 76 clocks (380 ns)
      -
-     - probe frame at ss, 1.08 V, 105 C, schematic
+     - probe frame at ss, 1.08 V, 105 C, schematic (tau_col at most 49 ns there in the noise bench)
    * - Hold droop over 2 us, +-150 mV held
      -
-     - 0.29 mV (ff_hot, 105 C); limit 1
-     - droop bench; schematic, extracted core; the sign-off run
+     - 0.30 mV (ff_hot, 105 C); limit 1
+     - droop bench; schematic, extracted core; the CI run
    * - CDS pedestal at the output, follower offset included, untrimmed
-     - mean -0.85 mV, sigma 1.26 mV
-     - mean - 3 sigma -4.64 mV (ff_hot); limit 6
-     - pedestal bench, 30 mismatch samples at each of tt, ss_cold, ff_hot; schematic, extracted core
+     - mean -0.16 mV, sigma 0.97 mV
+     - mean - 3 sigma -3.37 mV (ff_hot, mean -0.09, sigma 1.09); limit 6, own limit 4.8
+     - pedestal bench, 30 mismatch samples at each of tt, ss_cold, ff_hot; schematic, extracted core; the
+       CI run
    * - Follower sink V_DS - V_DSAT over the swing
      -
      - 237 mV (ss_cold); limit 0
-     - follower bench, gates 0.72 to 0.97 V; schematic; the sign-off run
+     - follower bench, gates 0.72 to 0.97 V; schematic; the CI run
    * - Supply current
-     - 0.205 mA
+     - 0.237 mA
      -
-     - power bench, two frames with light; schematic, extracted core; limit 1.2 mA
+     - power bench, two frames with light; schematic, extracted core; limit 1.2 mA; the CI run
    * - Phase margins: OTA, its common mode, the reset loop
-     - 89.1, 96.0, 84.4 deg or more
-     - 88.3, 95.5, 80.9 deg; limits 55, 55, 45
-     - stability bench with the hold load, at -40 and 105 C; schematic, extracted core
+     -
+     - 87.8, 90.6, 76.1 deg; limits 55, 55, 45
+     - stability bench with the hold load, at -40 and 105 C; schematic, extracted core; the CI run
    * - Start-up from a supply ramp, every capacitor discharged
      - started
      - started at every corner
-     - startup bench; schematic, extracted core
+     - startup bench; schematic, extracted core; the CI run
    * - Share gain k_sh of the drawn sh_cds
-     - 0.4223
-     - 0.4170 (ff_hot); 0.40 to 0.48
-     - signoff/sh_cds.toml; extracted
+     -
+     - 0.4170 (ff_hot) to 0.4265; 0.40 to 0.48
+     - signoff/sh_cds.toml; extracted; the CI run
    * - Sampler tracking error of the drawn sh_bootswitch
-     - 5.16 mV
-     - 5.57 mV (ss_cold); limit 7
-     - signoff/sh_bootswitch.toml, 0.36 to 0.74 V onto 0.2 pF; extracted
+     -
+     - 4.05 mV (ff_hot), 1.98 mV at least; limit 7
+     - signoff/sh_bootswitch.toml, 0.36 to 0.74 V onto 0.2 pF; extracted; the CI run
+   * - Largest voltage between two terminals of any device of the sampler, input 0.3 to 1.22 V
+     -
+     - 1.299 V (ff_hot, -40 C); own limit 1.32
+     - stress bench, edges of both directions, -40 and 105 C; extracted sampler; the CI run
 
-The pedestal's sigma comes mostly from the column's own CDS difference (sigma 2.9 mV at the columns, about
-1.1 mV at the output through k_sh and A_sf) and from the follower's offset (sigma 0.68 mV), by the terms
-that the pedestal bench prints per sample. The samplers' charge injection is 1.3 to 2.0 mV on each
-capacitor with a sigma under 0.2 mV, and cancels between C_R and C_S.
+The pedestal's sigma comes mostly from the column's own CDS difference, which follows the column
+difference at the reset sample, since the clamp wipes the loop's offset after the reset sample and the
+loop has two clocks to restore it before release (design_notes.rst), and from the follower's offset (sigma
+about 0.7 mV), by the terms that the pedestal bench prints per sample.
 
 Noise budget
 ~~~~~~~~~~~~
@@ -476,7 +477,7 @@ bench (k_sh, A_sf, the dark pedestal, tau_out from the time to 0.1%, and the dro
 It then runs the same frames in Icarus and on the transistor channel (model/frame.sp) and compares them.
 No parameter is taken from that frame.
 
-.. list-table:: Model parameters and agreement (model bench, the sign-off run)
+.. list-table:: Model parameters and agreement (model bench, CI run of commit 8a210b7)
    :header-rows: 1
 
    * - Parameter
@@ -484,56 +485,55 @@ No parameter is taken from that frame.
      - ss_cold
      - ff_hot
    * - Z_loop, tau_loop
-     - 7.89 kOhm, 4.64 ns
-     - 7.96 kOhm, 3.39 ns
-     - 8.74 kOhm, 4.39 ns
+     - 5.06 kOhm, 3.07 ns
+     - 4.99 kOhm, 1.22 ns
+     - 5.93 kOhm, 3.32 ns
    * - Z_clamp, tau_clamp
-     - 353 Ohm, 0.10 ns
-     - 1348 Ohm, 0.33 ns
-     - 258 Ohm, 0.07 ns
+     - 1125 Ohm, 0.34 ns
+     - 3647 Ohm, 0.79 ns
+     - 831 Ohm, 0.26 ns
    * - A_col, f, tau_col
-     - -7.44, 0.063, 41.4 ns
-     - -7.10, 0.055, 41.6 ns
-     - -7.93, 0.075, 44.9 ns
+     - -8.20, 0.112, 37.1 ns
+     - -7.82, 0.105, 35.1 ns
+     - -8.78, 0.125, 43.1 ns
    * - k_sh, A_sf, tau_out
-     - 0.413, 0.878, 3.17 ns
-     - 0.418, 0.880, 2.55 ns
-     - 0.408, 0.877, 3.94 ns
+     - 0.416, 0.878, 3.19 ns
+     - 0.421, 0.880, 2.56 ns
+     - 0.411, 0.877, 3.95 ns
    * - Pedestal, its sigma, droop time constant
-     - -0.36 mV, 0.90 mV, 7.7 ms
-     - -0.34 mV, 0.81 mV, 34.9 ms
-     - -0.41 mV, 1.04 mV, 1.0 ms
+     - -0.35 mV, 0.90 mV, 7.9 ms
+     - -0.32 mV, 0.81 mV, 36.0 ms
+     - -0.39 mV, 1.05 mV, 1.0 ms
    * - NOISE_E
-     - 189.1 e-
-     - 175.2 e-
-     - 198.2 e-
+     - 132.9 e-
+     - 120.2 e-
+     - 144.1 e-
    * - Conversion gain, model against transistors
-     - 2.028 against 2.045 uV/e-
-     - 1.978 against 2.011 uV/e-
-     - 2.102 against 2.089 uV/e-
+     - 2.129 against 2.128 uV/e-
+     - 2.076 against 2.091 uV/e-
+     - 2.217 against 2.182 uV/e-
    * - gain_err_pct (row model_gain, at most 3)
-     - 0.86
-     - 1.62
-     - 0.58
+     - 0.05
+     - 0.73
+     - 1.59
    * - Decay-to-packet ratio at 10 ns, model against transistors
-     - 1.226 against 1.233
-     - 1.232 against 1.219
-     - 1.253 against 1.274
+     - 1.158 against 1.165
+     - 1.135 against 1.137
+     - 1.187 against 1.209
    * - Decay-to-packet ratio at 3 ns, light 22 ns after the laser marker, model
-     - 3.473 (transistors 3.650, make model-short)
-     - 3.252
-     - 3.688
+     - 2.445
+     - 1.665
+     - 2.767
 
-The model's gain is low at tt and ss_cold mostly because the block bench's k_sh, with its columns driven
-through 5 kOhm, is 0.8% below the share gain in the channel. At 3 ns the model's decay ratio is 4.9% under
-the transistors' (3.473 against 3.650 at tt): its loop is first order, while the clamp hands the diode to
-the loop only 10 ns before release. The pedestal's spread in the model (0.90 mV at tt) leaves out the
-clamp's release kick, and the pedestal row's 1.26 mV stands. doc/model_records.rst holds the records made
+The model's loop is first order with the corner of the AC run, while the clamp hands the diode to the loop
+only 10 ns before release, so at 3 ns its decay ratio is an estimate (the transistor figure was not rerun
+for this release; `make model-short` makes it). The pedestal's spread in the model (0.90 mV at tt) leaves
+out the clamp's release kick, and the pedestal row's 0.97 mV sigma at tt stands. doc/model_records.rst holds the records made
 on the model (`make records`): 64 packets over +-150 mV, the gain against lifetimes from 1 to 20 ns, and
 10,000 dark frames against the .noise estimate. The model is linear, so its linearity record checks
 sequencing and scaling only.
 
-.. list-table:: Gain of a gated decay against a charge packet by lifetime (model, committed tt parameters, ``make records`` on commit 834956c)
+.. list-table:: Gain of a gated decay against a charge packet by lifetime (model, committed tt parameters, ``make records`` on commit 8a210b7)
    :header-rows: 1
 
    * - Lifetime (ns)
@@ -547,15 +547,15 @@ sequencing and scaling only.
      - 15
      - 20
    * - Ratio
-     - 54.1
-     - 12.4
-     - 3.46
-     - 1.71
-     - 1.39
-     - 1.225
-     - 1.175
-     - 1.131
-     - 1.093
+     - 33.4
+     - 7.09
+     - 2.44
+     - 1.46
+     - 1.26
+     - 1.157
+     - 1.124
+     - 1.094
+     - 1.067
 
 The light arrives six lifetimes before release at gate delay 8, but not before the laser marker's clock, so
 from 7 ns up it arrives 1 ns after the marker as in the decay bench. The ratio is the reset loop's frozen

@@ -304,8 +304,9 @@ Readout noise, three attempts
   more noise through.
   Attempt 3, 2 kOhm with the column's bandwidth brought back by load capacitance: 134.7 e- at tt with 216
   fF CMFB sense caps (tau_col 35 ns), and 133.5 e- at tt as kept (96 fF sense caps and 54 fF across the
-  columns, tau_col 36 ns at tt and 49 ns at ss_cold, 105 C). The worst corner gives 152.6 e- (ss_cold,
-  105 C). Both targets of the release are met: 150 e- at tt and 200 e- at every corner.
+  columns, tau_col 36 ns at tt and 49 ns at ss_cold, 105 C). With the sampler and clamp changes below, the
+  CI run of commit 8a210b7 reads 132.9 e- at tt and 152.0 e- at worst (ss_cold, 105 C), so both targets
+  are met: 150 e- at tt and 200 e- at every corner.
   The OTA input pair copies the pixel's, so the column gain stays a ratio of capacitors and the
   pair's curvature still cancels. The conversion gain per charge packet moved from 2.045 to about 2.12
   uV/e- at tt, since G_m now holds a smaller frozen term at release (decay-to-packet ratio 1.165 against

@@ -4,7 +4,7 @@ Model records
 =============
 
 These records ran on the real-number model (committed parameters of tt, model/tt/sh_model_params.svh, on
-commit 834956c), driven by the sequencer in Icarus. The model is linear, so the linearity record checks the
+commit 8a210b7), driven by the sequencer in Icarus. The model is linear, so the linearity record checks the
 sequencing and scaling over 64 points and not the transistors' curvature, which the linearity bench
 measures.
 
@@ -16,12 +16,12 @@ measures.
      - Check
      - Verdict
    * - Linearity, 64 charge packets from -150 to +150 mV held
-     - 0.0000 %FS, full scale 11.852 fC
+     - 0.0000 %FS, full scale 11.286 fC
      - at most 0.5 %FS
      - met
    * - Noise, 10000 dark frames
-     - 187.2 e- rms (0.3808 mV at 2.0343 uV/e-)
-     - the .noise estimate 189.1 e- within 2.1%
+     - 131.7 e- rms (0.2811 mV at 2.1343 uV/e-)
+     - the .noise estimate 132.9 e- within 2.1%
      - met
 
 Gain against lifetime: the decay's gain per electron gated between release and the signal sample,
@@ -39,36 +39,36 @@ than the reset loop holds in its linear range, so those ratios are the model's l
    * - 1
      - 209
      - 2017
-     - 54.0550
+     - 33.4178
    * - 2
      - 203
      - 1009
-     - 12.3808
+     - 7.0941
    * - 3
      - 197
      - 672.4
-     - 3.4615
+     - 2.4369
    * - 5
      - 185
      - 403.4
-     - 1.7058
+     - 1.4555
    * - 7
      - 176
      - 187.7
-     - 1.3856
+     - 1.2604
    * - 10
      - 176
      - 24.7
-     - 1.2249
+     - 1.1570
    * - 12
      - 176
      - 10.75
-     - 1.1753
+     - 1.1239
    * - 15
      - 176
      - 4.488
-     - 1.1315
+     - 1.0941
    * - 20
      - 176
      - 1.757
-     - 1.0926
+     - 1.0671

@@ -34,58 +34,69 @@ column gain.
 
 ## Results
 
-Channel figures are from `signoff run signoff/shutterhold.toml -j 8` on commit 378de16 ("sign-off run" below,
-build/signoff/shutterhold/spec/table.md of that run); the fresh-clone CI run of commit a574501 ("CI run", under
-Running it) gave the same figures and the flow rows. A view says what was simulated. "Schematic, extracted core" is the schematic
-channel (xschem netlists with junction areas and estimated wire loads, kit standard cells as drivers, the
-Icarus sequencer in the loop) with the extracted layouts of sh_cds and sh_bootswitch inside it; "extracted"
-is a drawn cell alone; "model" is the real-number model with parameters from block runs at the same corner;
-"RTL" and "routed" are the sequencer's. Noise figures are estimates from ngspice .noise runs of frozen
-states. The photodiode model draws every photocurrent from its node, as an n-well/p-substrate diode does.
+Channel figures are from the fresh-clone CI run of commit 8a210b7 ("CI run" below, `signoff run
+signoff/shutterhold.toml` inside .ci/run, build/signoff/shutterhold/spec/table.md of that run). A view says
+what was simulated. "Schematic, extracted core" is the schematic channel (xschem netlists with junction
+areas and estimated wire loads, kit standard cells as drivers, the Icarus sequencer in the loop) with the
+extracted layouts of sh_cds and sh_bootswitch inside it; "extracted" is a drawn cell alone; "model" is the
+real-number model with parameters from block runs at the same corner; "RTL" and "routed" are the
+sequencer's. Noise figures are estimates from ngspice .noise runs of frozen states. The photodiode model
+draws every photocurrent from its node, as an n-well/p-substrate diode does.
 
 | Row | Limit | Worst value | Where | View | Run |
 |---|---|---|---|---|---|
-| readout_noise | at most 250 e- | 209.3 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | sign-off run |
-| readout_noise_stretch (tt) | at most 150 e- | 189.1 e-, missed (stretch, gates nothing) | tt | schematic, extracted core, .noise estimate | sign-off run |
-| settling (0.1% of 150 mV) | at most 50 ns | 30.4 ns | tt, 105 C | schematic, extracted core | sign-off run |
-| settling_stretch (0.01%) | at most 50 ns | 38.6 ns | ff_hot | schematic, extracted core | sign-off run |
-| nonlinearity (+-150 mV) | at most 0.5 %FS | 0.177 %FS | ss_cold | schematic, extracted core | sign-off run |
-| droop (2 us, 105 C, fast) | at most 1 mV | 0.292 mV | ff_hot | schematic, extracted core | sign-off run |
-| pedestal (mean + 3 sigma, 30 samples a corner) | within 6 mV | -4.64 mV (mean -0.98 mV, sigma 1.22 mV) | ff_hot, mismatch | schematic, extracted core | sign-off run |
-| follower_saturation | at least 0 mV | 237.0 mV | ss_cold | schematic | sign-off run |
-| function_typical | at most 0.5 %FS | 0.277 %FS | tt | schematic, extracted core | sign-off run |
-| function_corners | at most 0.5 %FS | 0.300 %FS | ss_cold | schematic, extracted core | sign-off run |
-| ota_phase_margin | at least 55 deg | 88.3 deg | ff_hot, -40 C | schematic, extracted core | sign-off run |
-| cm_phase_margin | at least 55 deg | 95.5 deg | ss_cold, -40 C | schematic, extracted core | sign-off run |
-| reset_loop_phase_margin | at least 45 deg | 80.9 deg | ff_hot, 105 C | schematic, extracted core | sign-off run |
-| startup | 1 | 1 at every corner | | schematic, extracted core | sign-off run |
-| supply_current | at most 1.2 mA | 0.205 mA | tt | schematic, extracted core | sign-off run |
-| model_gain | at most 3% | 1.62% (0.86 at tt, 0.58 at ff_hot) | ss_cold | model against schematic, extracted core | sign-off run |
-| sequencer_bench | 0 | 0 failed of 29,201 checks | | RTL and model | sign-off run |
-| sequencer_reset | 0 | 0 unknown outputs after reset | | RTL | sign-off run |
+| readout_noise | at most 250 e- | 152.0 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | CI run |
+| readout_noise_stretch (tt) | at most 150 e- | 132.9 e- (stretch, met) | tt | schematic, extracted core, .noise estimate | CI run |
+| settling (0.1% of 150 mV) | at most 50 ns | 30.6 ns | ss_cold, 105 C | schematic, extracted core | CI run |
+| settling_stretch (0.01%) | at most 50 ns | 38.3 ns (stretch, met) | ff_hot | schematic, extracted core | CI run |
+| nonlinearity (+-150 mV) | at most 0.5 %FS | 0.282 %FS | ss_cold | schematic, extracted core | CI run |
+| droop (2 us, 105 C, fast) | at most 1 mV | 0.300 mV | ff_hot | schematic, extracted core | CI run |
+| pedestal (mean + 3 sigma, 30 samples a corner) | within 6 mV | -3.37 mV (mean -0.09 mV, sigma 1.09 mV) | ff_hot, mismatch | schematic, extracted core | CI run |
+| follower_saturation | at least 0 mV | 237.0 mV | ss_cold | schematic | CI run |
+| function_typical | at most 0.5 %FS | 0.270 %FS | tt | schematic, extracted core | CI run |
+| function_corners | at most 0.5 %FS | 0.329 %FS | ff_hot | schematic, extracted core | CI run |
+| ota_phase_margin | at least 55 deg | 87.8 deg | ff_hot, -40 C | schematic, extracted core | CI run |
+| cm_phase_margin | at least 55 deg | 90.6 deg | ff_hot, 105 C | schematic, extracted core | CI run |
+| reset_loop_phase_margin | at least 45 deg | 76.1 deg | ff_hot, -40 C | schematic, extracted core | CI run |
+| startup | 1 | 1 at every corner | | schematic, extracted core | CI run |
+| supply_current | at most 1.2 mA | 0.237 mA | tt | schematic, extracted core | CI run |
+| model_gain | at most 3% | 1.59% (0.05 at tt, 0.73 at ss_cold) | ff_hot | model against schematic, extracted core | CI run |
+| sequencer_bench | 0 | 0 failed of 29,201 checks | | RTL and model | CI run |
+| sequencer_reset | 0 | 0 unknown outputs after reset | | RTL | CI run |
 | flow_drc, flow_antenna | 0, 0 | 0, 0 | | routed | CI run |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.440 ns, 0.332 ns | slow_1p08V_125C, 5% derate | routed | CI run |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 2.411 ns, 0.110 ns | fast_1p32V_m40C, 5% derate | routed | CI run |
+
+Rows of the project's own, beyond the specification, in signoff/shutterhold.toml (once met, never eased):
+
+| Row | Limit | Worst value | Where | View | Run |
+|---|---|---|---|---|---|
+| function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V) | at most 0.5 %FS | 0.398 %FS | ff_hot, 1.08 V | schematic, extracted core | CI run |
+| readout_noise_margin | at most 200 e- | 152.0 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | CI run |
+| pedestal_margin (mean + 3 sigma, 30 samples a corner) | within 4.8 mV | -3.37 mV | ff_hot, mismatch | schematic, extracted core | CI run |
+| sampler_stress (largest \|V_GS\|, \|V_GD\|, \|V_DS\| of the sampler, input 0.3 to 1.22 V) | at most 1.32 V | 1.299 V | ff_hot, -40 C | extracted sampler | CI run |
 
 The drawn cells have configurations of their own (kind analog), run in the same CI job:
 
 | Configuration | Row | Limit | Worst value | View | Run |
 |---|---|---|---|---|---|
-| signoff/sh_cds.toml | share_gain (k_sh) | 0.40 to 0.48 | 0.4170 (ff_hot); 0.4223 at tt | extracted | CI run |
-| signoff/sh_bootswitch.toml | track_error | at most 7 mV | 5.571 mV (ss_cold) | extracted | CI run |
+| signoff/sh_cds.toml | share_gain (k_sh) | 0.40 to 0.48 | 0.4170 (ff_hot); 0.4265 at most | extracted | CI run |
+| signoff/sh_bootswitch.toml | track_error | at most 7 mV | 4.049 mV (ff_hot) | extracted | CI run |
 
 Both pass DRC with no error and match LVS. The planted faults are all caught: follower_sink_gate (the
 follower row), follower_sink_swapped (the follower sinks drawn with W and L swapped, which moves the model's
 follower gain and settling, caught by the droop row), reset_sample_near_release (the sequencer's Icarus
 bench) and cds_plate_open (LVS of sh_cds).
 
-Other figures of the sign-off run, with their views, are in doc/datasheet.rst: the conversion gain (2.045
-uV/e- at tt for a charge packet after release, 2.011 to 2.089 over the corners, schematic with the extracted
-core), full scale (150 mV, about 73,000 e-), the decay's gain against a packet's (1.233 at tt at 10 ns, as
-the reset loop holds part of the early decay on the diode at release), and the model's parameters at each
-corner. The crossed corners are in doc/crossed_corners.rst (`make crossed` on commit 88993c6, outside CI):
-every row is met at every crossing except the decay at ff, 105 C, 1.08 V (0.521 %FS against 0.5), which
-stands in signoff/pending with its cause.
+Other figures of the CI run, with their views, are in doc/datasheet.rst: the conversion gain (2.128 uV/e- at
+tt for a charge packet after release, 2.091 to 2.182 over the corners, schematic with the extracted core),
+full scale (150 mV, about 70,500 e-), the decay's gain against a packet's (1.165 at tt at 10 ns, as the reset
+loop holds part of the early decay on the diode at release), and the model's parameters at each corner. The
+crossed corners are in doc/crossed_corners.rst (`make crossed` on commit f023f88, outside CI, 99 runs):
+every row is met at every crossing, ff with wcs passives and ss with bcs passives at 105 C and 1.08 V
+included. `make stress` (once, outside CI, commit e628ea9) lists every device of the channel over a
+full-scale frame at ff, -40 C, 1.32 V: no device of the project's cells exceeds 1.30 V, and 42 devices of
+the kit's standard-cell drivers reach 1.33 to 1.36 V during edges (doc/design_notes.rst).
 
 ![A gated frame at tt](doc/frame_tt.png)
 
@@ -105,10 +116,10 @@ OpenROAD with its flow scripts, KLayout and `signoff` installed):
 signals, the gain ratio to a charge packet). `.ci/run` is the CI job: it installs what a fresh machine
 lacks, builds everything, runs `make test`, then `signoff run` on each configuration in signoff/, and prints
 signoff/pending. The drawn cells' configurations run beside the channel's. On this machine (8 cores) the whole
-of .ci/run took 1,313 s (21.9 minutes) on a fresh clone of commit a574501 with an empty HOME and exited 0:
-`make test` passed (100 script tests, the reset test's 34,472 checks and the bench around the model's 29,201,
+of .ci/run took 1,408 s (23.5 minutes) on a fresh clone of commit 8a210b7 with an empty HOME and exited 0:
+`make test` passed (112 script tests, the reset test's 34,472 checks and the bench around the model's 29,201,
 none failed), and all three configurations printed SIGNOFF PASS with every fault caught. Its figures are
-those of the results table; the flow rows are from it.
+those of the results table. The commits after it change documents and plots only.
 
 `signoff` is a tool this project needs: it judges every row of the specification from the project's own
 benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
