@@ -80,7 +80,8 @@ rhgp hgp xch.gp 1g
 lgn hgcm hgn 1meg
 rhgn hgn xch.gn 1g
 
-* gates of the closed samplers at 0.9 VDD above the column. The helper holds the gate itself: the
+* gates of the closed samplers at 0.9 VDD above the column (0.88 to 0.91 in transients of the drawn
+* sampler over the corners at -40 and 105 C). The helper holds the gate itself: the
 * sampler's bootstrap is a latch in DC (PG low keeps GATE high), and with only the boost capacitor held
 * the whole channel's operating point failed to converge at -40 C.
 bbsrt hbsrt 0 v = v(xch.cola) + {boost}*v(vdd)

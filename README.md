@@ -119,7 +119,7 @@ signoff/pending. The drawn cells' configurations run beside the channel's. On th
 of .ci/run took 1,408 s (23.5 minutes) on a fresh clone of commit 8a210b7 with an empty HOME and exited 0:
 `make test` passed (112 script tests, the reset test's 34,472 checks and the bench around the model's 29,201,
 none failed), and all three configurations printed SIGNOFF PASS with every fault caught. Its figures are
-those of the results table. The commits after it change documents and plots only.
+those of the results table. The commits after it change documents, plots and a bench comment only.
 
 `signoff` is a tool this project needs: it judges every row of the specification from the project's own
 benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
