@@ -5,8 +5,8 @@ shutterhold is one column channel of a time-gated fluorescence-lifetime imager o
 devices, 1.2 V core, 1.08 to 1.32 V and -40 to 105 C). It reads a pair of n-well/p-substrate photodiodes of
 200 fF a node, whose photocurrent discharges the node, and holds half of signal minus reset, differentially,
 on a follower that drives the next converter's 1 pF inputs. A SystemVerilog sequencer runs each frame at
-200 MHz. Its main figure is the readout noise referred to the diode node: 209 e- rms at the worst corner
-against 250 e-.
+200 MHz. Its main figure is the readout noise referred to the diode node: 152.0 e- rms at the worst corner
+(ss, 1.08 V, 105 C) against 250 e-.
 
 Every figure below carries its view and its run. "Schematic, extracted core" is the schematic channel
 (xschem netlists with junction areas and estimated wire loads, kit standard cells as drivers, the Icarus
@@ -286,10 +286,12 @@ Characteristics
      - 0.237 mA
      -
      - power bench, two frames with light; schematic, extracted core; limit 1.2 mA; the CI run
-   * - Phase margins: OTA, its common mode, the reset loop
+   * - Phase margins: OTA in the integration state, its common mode, the reset loop
      -
      - 87.8, 90.6, 76.1 deg; limits 55, 55, 45
-     - stability bench with the hold load, at -40 and 105 C; schematic, extracted core; the CI run
+     - stability bench with the hold load, at -40 and 105 C; schematic, extracted core; the CI run. The
+       OTA's margin is its loop broken at its inputs with RST off and C_S on the columns; the reset
+       states (RST on, C_R the hold load) have no OTA figure of their own.
    * - Start-up from a supply ramp, every capacitor discharged
      - started
      - started at every corner
@@ -626,7 +628,7 @@ block deck on the extracted cell.
      - Nonlinearity (%FS)
      - Noise (e-)
      - Settling 0.1% (ns)
-     - Margins OTA / CM / reset (deg)
+     - Margins OTA (integration state) / CM / reset (deg)
      - Sink margin (mV)
      - Sampler stress (V)
    * - ss, 105 C, 1.08 V

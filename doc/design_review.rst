@@ -243,3 +243,24 @@ last column come from the runs named in README.md unless a run is named here.
        at either resistor corner.
      - Row function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V, limit 0.5 %FS) in CI; make crossed adds ff
        with wcs passives and ss with bcs passives at 105 C and 1.08 V (doc/crossed_corners.rst).
+
+Reports on the signed-off channel
+---------------------------------
+
+Faults reported against the channel after sign-off, each in at most one row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - The datasheet's opening gave 209 e- against its table's 152.0 e-; the OTA's 87.8 deg was not named
+       as the integration state's.
+     - Low
+     - Both corrected; the reset states have no OTA figure.
+     - Stability bench, the CI run.

@@ -55,7 +55,7 @@ draws every photocurrent from its node, as an n-well/p-substrate diode does.
 | follower_saturation | at least 0 mV | 237.0 mV | ss_cold | schematic | CI run |
 | function_typical | at most 0.5 %FS | 0.270 %FS | tt | schematic, extracted core | CI run |
 | function_corners | at most 0.5 %FS | 0.329 %FS | ff_hot | schematic, extracted core | CI run |
-| ota_phase_margin | at least 55 deg | 87.8 deg | ff_hot, -40 C | schematic, extracted core | CI run |
+| ota_phase_margin (integration state: RST off, C_S on the columns) | at least 55 deg | 87.8 deg | ff_hot, -40 C | schematic, extracted core | CI run |
 | cm_phase_margin | at least 55 deg | 90.6 deg | ff_hot, 105 C | schematic, extracted core | CI run |
 | reset_loop_phase_margin | at least 45 deg | 76.1 deg | ff_hot, -40 C | schematic, extracted core | CI run |
 | startup | 1 | 1 at every corner | | schematic, extracted core | CI run |
