@@ -30,9 +30,11 @@ esh sh 0 vdd_src 0 0
 ecm1 cm1 0 vdd_src 0 0
 ecm2 cm2 0 vdd_src 0 0
 
-* photodiodes, 200 fF per node with the pixel's input, and a test current into PDA
+* photodiodes, 200 fF per node with the pixel's input, a test current into PDA, and its opposite into PDB
+* for the differential node capacitance
 xpdj pda pdb 0 pd_junction
 ipd 0 pda dc 0 ac 0
+ipdn pdb 0 dc 0 ac 0
 
 xch pda pdb outp outn rst clamp xr srt srb sst ssb clr sh cm1 cm2 ibias vcmo vcmc vdd 0 sh_channel
 cloadp outp 0 1p
@@ -80,6 +82,12 @@ rhgp hgp xch.gp 1g
 lgn hgcm hgn 1meg
 rhgn hgn xch.gn 1g
 
+* the diodes' common-mode drive while they float: its reset level, MNB's gate, and some 50 mV that a
+* dark frame's release adds
+bpdcm vpdcm 0 v = v(xch.xdcm.db) + 0.05
+lpdcm hpdcm xch.pdcm 1meg
+rhpdcm hpdcm vpdcm 1g
+
 * gates of the closed samplers at 0.9 VDD above the column (0.88 to 0.91 in transients of the drawn
 * sampler over the corners at -40 and 105 C). The helper holds the gate itself: the
 * sampler's bootstrap is a latch in DC (PG low keeps GATE high), and with only the boost capacitor held
@@ -114,8 +122,9 @@ set num_threads=1
 * more than 85% of the noise power, and ends at 10 GHz, above every switch pole. Both samples are
 * counted in full from 100 kHz up, which errs high.
 
-* each diode node totals c_node: the pixel's input capacitance, Miller term included, is measured
-* in the integrate state and the junction capacitors take the rest
+* each diode node totals c_node: the pixel's input capacitance, Miller term and common-mode coupling
+* caps included, is measured in the integrate state and the junction capacitors take the rest. The
+* test current is differential because sh_diode_cm holds the diodes' common mode.
 alter @erst[gain]=0
 alter @esrt[gain]=0
 alter @esrb[gain]=0
@@ -131,13 +140,16 @@ alter rhpda 1
 alter rhpdb 1
 alter rhrt 1
 alter rhrb 1
+alter rhpdcm 1
 op
 let c_want = v(cpdmon)
 set c_want = "$&c_want"
 alter @ipd[acmag]=1
+alter @ipdn[acmag]=1
 ac lin 1 200k 200k
-let c_j = $c_want + @c.xpdj.cja[capacitance] - real(imag(1/v(pda))/(2*pi*frequency))
+let c_j = $c_want + @c.xpdj.cja[capacitance] - real(2*imag(1/(v(pda) - v(pdb)))/(2*pi*frequency))
 alter @ipd[acmag]=0
+alter @ipdn[acmag]=0
 alter @c.xpdj.cja[capacitance] = $&c_j
 alter @c.xpdj.cjb[capacitance] = $&c_j
 alter @erst[gain]=1
@@ -151,6 +163,7 @@ alter rhpda 1e9
 alter rhpdb 1e9
 alter rhrt 1e9
 alter rhrb 1e9
+alter rhpdcm 1e9
 
 * reset: RST high, SR closed, SS open, CLR on, SH off
 alter rhsrt 1
@@ -195,6 +208,7 @@ alter rhpda 1
 alter rhpdb 1
 alter rhrt 1
 alter rhrb 1
+alter rhpdcm 1
 op
 let col_cm_integrate_mv = 1e3*(0.5*(v(xch.cola) + v(xch.colb)) - v(vcmo))
 let plates_integrate = abs(v(xch.st) - v(xch.cola)) lt 1m and abs(v(xch.sb) - v(xch.colb)) lt 1m
@@ -216,16 +230,21 @@ print col_cm_integrate_mv temp c_pd c_load v_pd
 print gm_pix gm_tail gm_ota gm_fold_n gm_fold_p gm_src gm_cmfb gm_sf
 
 * gain to the C_S plates per charge into PDA, which refers the noise, and per volt of PDA - PDB for
-* the budget's hand formulas; PDB floats and follows
+* the budget's hand formulas. pdb_follow is the share of q/c_pd that PDA - PDB loses for a charge q into
+* PDA; sh_diode_cm holds the common mode, so PDB moves against PDA and the share is near zero.
 alter @ipd[acmag]=1
+alter @ipdn[acmag]=1
+ac lin 1 200k 200k
+let c_node_ff = real(2e15*imag(1/(v(pda) - v(pdb)))/(2*pi*frequency))
+let c_in_ff = c_node_ff - 1e15*@c.xpdj.cja[capacitance]
+print c_node_ff c_in_ff
+alter @ipdn[acmag]=0
 ac lin 1 200k 200k
 let col_mv_per_fc = real(1e-12*mag(v(xch.st) - v(xch.sb))*2*pi*frequency)
 let a_col = real(mag(v(xch.st) - v(xch.sb))/mag(v(pda) - v(pdb)))
 let a_col_real = real((v(xch.st) - v(xch.sb))/(v(pda) - v(pdb)))
-let pdb_follow = real(v(pdb)/v(pda))
-let c_node_ff = real(1e15*imag(1/v(pda))/(2*pi*frequency))
-let c_in_ff = c_node_ff - 1e15*@c.xpdj.cja[capacitance]
-print col_mv_per_fc a_col a_col_real pdb_follow c_node_ff c_in_ff
+let pdb_follow = real(1 + $c_want*2*pi*frequency*imag(v(pda) - v(pdb)))
+print col_mv_per_fc a_col a_col_real pdb_follow
 
 * the column's corner for a charge into PDA, for the model
 ac dec 20 100k 10g
@@ -253,6 +272,7 @@ alter rhpda 1e9
 alter rhpdb 1e9
 alter rhrt 1e9
 alter rhrb 1e9
+alter rhpdcm 1e9
 alter rhgp 1
 alter rhgn 1
 

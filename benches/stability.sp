@@ -1,4 +1,4 @@
-stability: OTA differential and common-mode loops and the active-reset loop with the hold load
+stability: OTA differential and common-mode loops, the active-reset loop and the diodes' common-mode loop with the hold load
 .include benches/lib/photodiode.spice
 .include spice/sh_channel.spice
 
@@ -97,6 +97,11 @@ xhpda pda sw9 helper
 vhpdb thpdb 0 0
 rsw10 thpdb sw10 {ropen}
 xhpdb pdb sw10 helper
+* the diodes' common-mode drive while they float: its reset level, MNB's gate, and some 50 mV that a
+* dark frame's release adds
+bhpdcm thpdcm 0 v = v(xch.xdcm.db) + 0.05
+rsw13 thpdcm sw13 {ropen}
+xhpdcm xch.pdcm sw13 helper
 
 * Each loop gain is the return ratio of the forward transconductance between two nodes of the loop,
 * the gate side x and the column side y. Currents injected at x and at y in turn give the impedance
@@ -112,6 +117,9 @@ iipb 0 xch.xtia.inn dc 0 ac 0 180
 iic 0 xch.xtia.cmc dc 0 ac 0
 iiqa 0 pda dc 0 ac 0
 iiqb 0 pdb dc 0 ac 0 180
+iiqca 0 pda dc 0 ac 0
+iiqcb 0 pdb dc 0 ac 0
+iix 0 xch.pdcm dc 0 ac 0
 
 * starting guesses for the operating points
 .nodeset v(xch.cola)={vcm_ota} v(xch.colb)={vcm_ota} v(pda)=0.5 v(pdb)=0.5
@@ -122,7 +130,7 @@ ipkb pdb 0 pwl(0 0 5n 0 5.05n 2.5u 5.4n 2.5u 5.45n 0)
 
 .control
 set num_threads=1
-save xch.cola xch.colb xch.xtia.inp xch.xtia.inn xch.xtia.cmc pda pdb vdd xch.xsrt.gate xch.xsrb.gate xch.xsst.gate xch.xssb.gate xch.rt xch.rb xch.st xch.sb
+save xch.cola xch.colb xch.xtia.inp xch.xtia.inn xch.xtia.cmc pda pdb vdd xch.xsrt.gate xch.xsrb.gate xch.xsst.gate xch.xssb.gate xch.rt xch.rb xch.st xch.sb xch.pdcm
 
 * reset state before the reset sample: RST high, SR closed on C_R, C_S cleared
 alter erst gain=1
@@ -273,6 +281,7 @@ alter rsw7 = 1
 alter rsw8 = 1
 alter rsw9 = 1
 alter rsw10 = 1
+alter rsw13 = 1
 op
 let col_cm_int_v = 0.5*(v(xch.cola) + v(xch.colb))
 let plates_int = abs(v(xch.st) - v(xch.cola)) lt 1m and abs(v(xch.sb) - v(xch.colb)) lt 1m
@@ -329,6 +338,24 @@ let v_cmc = v(xch.xtia.cmc)
 set int_cmc = $curplot
 alter iic acmag=0
 
+* common-mode current into the diodes, half into each
+alter iiqca acmag=0.5
+alter iiqcb acmag=0.5
+ac dec 40 100k 10g
+let vs_pd = 0.5*(v(pda) + v(pdb))
+let v_x = v(xch.pdcm)
+set int_pdcm = $curplot
+alter iiqca acmag=0
+alter iiqcb acmag=0
+
+* current into the diodes' common-mode drive
+alter iix acmag=1
+ac dec 40 100k 10g
+let vs_pd = 0.5*(v(pda) + v(pdb))
+let v_x = v(xch.pdcm)
+set int_x = $curplot
+alter iix acmag=0
+
 * OTA differential loop, inputs to columns
 let z11 = {$int_in}.vd_in
 let z21 = {$int_in}.vd_col
@@ -343,12 +370,23 @@ let z12 = {$int_cm}.v_cmc
 let z22 = {$int_cm}.vs_col
 benches/lib/loop_margin cm_int
 
+* diodes' common-mode loop, from the diodes through the pixel pair's sources and sh_diode_cm to the
+* drive, and back through the coupling caps
+let z11 = {$int_pdcm}.vs_pd
+let z21 = {$int_pdcm}.v_x
+let z12 = {$int_x}.vs_pd
+let z22 = {$int_x}.v_x
+benches/lib/loop_margin dcm_int
+
 * figures
-let ota_int_pm = {$int_cmc}.ota_int_pm
-let ota_int_fu_mhz = {$int_cmc}.ota_int_fu_mhz
-let ota_int_peak_db = {$int_cmc}.ota_int_peak_db
-let cm_int_pm = {$int_cmc}.cm_int_pm
-let cm_int_fu_mhz = {$int_cmc}.cm_int_fu_mhz
+let dcm_pm_deg = {$int_x}.dcm_int_pm
+let dcm_fu_mhz = {$int_x}.dcm_int_fu_mhz
+let dcm_peak_db = {$int_x}.dcm_int_peak_db
+let ota_int_pm = {$int_x}.ota_int_pm
+let ota_int_fu_mhz = {$int_x}.ota_int_fu_mhz
+let ota_int_peak_db = {$int_x}.ota_int_peak_db
+let cm_int_pm = {$int_x}.cm_int_pm
+let cm_int_fu_mhz = {$int_x}.cm_int_fu_mhz
 let ota_rst_pm = {$rst_cmc}.ota_rst_pm
 let ota_rst_fu_mhz = {$rst_cmc}.ota_rst_fu_mhz
 let ota_rst_peak_db = {$rst_cmc}.ota_rst_peak_db
@@ -376,11 +414,21 @@ if sampler_boost < 0.6
   let ota_pm_deg = 0
   let cm_pm_deg = 0
   let reset_pm_deg = 0
+  let dcm_pm_deg = 0
+end
+* the diodes' common-mode loop has a gain of 5 or more at 100 kHz; below 2, the helper or the injection
+* found no drive and the margin would read 180 degrees
+if dcm_peak_db < 6
+  echo "stability: the diodes' common-mode loop peaks at $&dcm_peak_db dB, no drive found"
+  let dcm_pm_deg = 0
 end
 echo "sampler_boost = $&sampler_boost"
 echo "ota_pm_deg = $&ota_pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "reset_pm_deg = $&reset_pm_deg"
+echo "dcm_pm_deg = $&dcm_pm_deg"
+echo "dcm_fu_mhz = $&dcm_fu_mhz"
+echo "dcm_peak_db = $&dcm_peak_db"
 echo "tau_l_ns = $&tau_l_ns"
 echo "tau_l_1e_ns = $&tau_l_1e_ns"
 echo "tau_l_settled = $&tau_l_settled"

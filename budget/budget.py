@@ -251,13 +251,16 @@ def capacitor_groups(subcircuit, prefixes, optional=()):
     return groups
 
 
-def degeneration_resistor(subcircuit):
-    found = [i for i in subcircuit.instances if role_stem(i.name) == "RDEG"]
-    if len(found) != 1:
-        raise BudgetError(f"{subcircuit.where}: {subcircuit.name} has {len(found)} XRDEG, needs 1")
-    resistor = found[0]
-    resistor.check("rppd", 3, ("w", "l", "m", "b", "ps", "mm_ok"))
-    return resistor
+def degeneration_resistors(subcircuit):
+    # one XRDEG between the sources, or two halves in series with the midpoint between them
+    found = [i for i in subcircuit.instances if role_stem(i.name) in ("RDEG", "RDEGA", "RDEGB")]
+    stems = sorted(role_stem(i.name) for i in found)
+    if stems not in (["RDEG"], ["RDEGA", "RDEGB"]):
+        raise BudgetError(f"{subcircuit.where}: {subcircuit.name} has {', '.join(stems) or 'no'} XRDEG, "
+                          "needs XRDEG or XRDEGA and XRDEGB")
+    for resistor in found:
+        resistor.check("rppd", 3, ("w", "l", "m", "b", "ps", "mm_ok"))
+    return found
 
 
 @dataclass
@@ -269,7 +272,7 @@ class Netlist:
     input: Group
     sense: Group
     bandwidth: Group
-    degeneration: Instance
+    degeneration: list
 
 
 def read_netlist(paths):
@@ -289,7 +292,7 @@ def read_netlist(paths):
         input=tia["CA"],
         sense=tia["CC"],
         bandwidth=tia["CBW"],
-        degeneration=degeneration_resistor(subcircuits["sh_pixel_gm"]),
+        degeneration=degeneration_resistors(subcircuits["sh_pixel_gm"]),
     )
 
 
@@ -313,15 +316,17 @@ def group_capacitance(group, corner, temp_c):
 
 
 def network_at(netlist, cap_corner, res_corner, temp_c):
-    resistor = netlist.degeneration
-    r_deg = rppd_resistance(
-        resistor.number("w"),
-        resistor.number("l"),
-        resistor.number("b", 0.0),
-        resistor.number("ps", RPPD_BEND_SPACING),
-        resistor.number("m", 1.0),
-        res_corner,
-        temp_c,
+    r_deg = sum(
+        rppd_resistance(
+            resistor.number("w"),
+            resistor.number("l"),
+            resistor.number("b", 0.0),
+            resistor.number("ps", RPPD_BEND_SPACING),
+            resistor.number("m", 1.0),
+            res_corner,
+            temp_c,
+        )
+        for resistor in netlist.degeneration
     )
     # the share, feedback and input capacitors are listed for both sides together
     return Network(

@@ -15,6 +15,7 @@ C {devices/iopin.sym} 570 -40 0 0 {name=p8 lab=VBNT}
 C {devices/iopin.sym} 1030 -40 0 0 {name=p9 lab=VBNCM}
 C {devices/iopin.sym} 0 -360 3 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} 0 260 1 0 {name=p11 lab=VSS}
+C {devices/iopin.sym} 1030 0 0 0 {name=p12 lab=VBPM}
 C {cells/sh_nmos.sym} -900 100 0 0 {name=MN0 l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.48p ad=3.48p ps=12.6u pd=12.6u}
 C {cells/sh_nmos.sym} -700 100 0 0 {name=MN1 l=4u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=3.48p ad=3.48p ps=12.6u pd=12.6u}
 C {cells/sh_pmos.sym} -700 -200 0 0 {name=MP0 l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.9p ad=1.7p ps=11.2u pd=0.68u}

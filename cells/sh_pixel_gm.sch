@@ -15,9 +15,27 @@ C {devices/iopin.sym} -820 -270 0 1 {name=p8 lab=CLAMP}
 C {devices/iopin.sym} -570 80 1 0 {name=p9 lab=VCL}
 C {devices/iopin.sym} 0 130 1 0 {name=p10 lab=VBN}
 C {devices/iopin.sym} 0 240 1 0 {name=p11 lab=VSS}
+C {devices/iopin.sym} 0 -20 3 0 {name=p12 lab=SM}
+C {devices/iopin.sym} -1000 150 0 1 {name=p13 lab=X}
+C {sg13g2_pr/cap_cmim.sym} -900 150 0 0 {name=CCA model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 150 0 0 {name=CCB model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -900 120 0 0 {name=l60 sig_type=std_logic lab=PDA}
+C {devices/lab_pin.sym} -900 180 0 0 {name=l61 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 900 120 0 0 {name=l62 sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 900 180 0 0 {name=l63 sig_type=std_logic lab=X}
+C {sg13g2_pr/cap_cpara.sym} 780 420 0 0 {name=CWX model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 420 0 0 {name=CWSM model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 780 390 0 0 {name=l64 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 780 450 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 390 0 0 {name=l66 sig_type=std_logic lab=SM}
+C {devices/lab_pin.sym} 900 450 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {55 fF: 0.6 V of X lifts both diodes by 165 mV} -1060 200 0 0 0.16 0.16 {}
+T {as CCA} 920 200 0 0 0.16 0.16 {}
+T {common-mode lines to sh_diode_cm, about 1 mm} 760 480 0 0 0.16 0.16 {}
 C {cells/sh_nmos.sym} -200 -100 0 0 {name=M1A l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}
 C {cells/sh_nmos.sym} 200 -100 0 1 {name=M1B l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}
-C {sg13g2_pr/rppd.sym} 0 -20 3 0 {name=RDEG model=rppd w=1u l=7.5u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -80 -20 3 0 {name=RDEGA model=rppd w=1u l=3.6u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 80 -20 3 0 {name=RDEGB model=rppd w=1u l=3.6u m=1 b=0 body=VSS spiceprefix=X}
 C {cells/sh_nmos.sym} -160 80 0 1 {name=M2A l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_nmos.sym} 160 80 0 0 {name=M2B l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_nmos.sym} -580 -120 3 1 {name=M3A l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.16p ad=1.16p ps=4.58u pd=4.58u}
@@ -40,7 +58,9 @@ C {sg13g2_pr/cap_cpara.sym} 540 420 0 0 {name=CWSA model=cparasitic C=2f spicepr
 C {sg13g2_pr/cap_cpara.sym} 660 420 0 0 {name=CWSB model=cparasitic C=2f spiceprefix=X}
 N -180 -130 -180 -220 {}
 N -180 -70 -180 50 {}
-N -180 -20 -30 -20 {}
+N -180 -20 -110 -20 {}
+N -50 -20 0 -20 {}
+N 0 -20 50 -20 {}
 N -180 110 -180 200 {}
 N -180 200 0 200 {}
 N -220 -100 -550 -100 {}
@@ -54,7 +74,7 @@ N -740 30 -740 0 {}
 N -570 30 -570 80 {}
 N 180 -130 180 -220 {}
 N 180 -70 180 50 {}
-N 180 -20 30 -20 {}
+N 180 -20 110 -20 {}
 N 180 110 180 200 {}
 N 180 200 0 200 {}
 N 220 -100 550 -100 {}
@@ -82,7 +102,7 @@ N 420 390 420 360 {}
 N 540 390 540 360 {}
 N 660 390 660 360 {}
 N -660 450 660 450 {}
-C {devices/lab_wire.sym} -110 -20 0 0 {name=l1 sig_type=std_logic lab=SA}
+C {devices/lab_wire.sym} -150 -20 0 0 {name=l1 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -180 80 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -580 -140 1 0 {name=l4 sig_type=std_logic lab=RST}
@@ -91,7 +111,7 @@ C {devices/lab_pin.sym} -440 -30 0 0 {name=l6 sig_type=std_logic lab=CLAMP}
 C {devices/lab_pin.sym} -780 -30 0 0 {name=l7 sig_type=std_logic lab=CLAMP}
 C {devices/lab_pin.sym} -400 -30 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -740 -30 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 70 -20 0 0 {name=l10 sig_type=std_logic lab=SB}
+C {devices/lab_wire.sym} 150 -20 0 0 {name=l10 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 80 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 -140 1 0 {name=l13 sig_type=std_logic lab=RST}
@@ -132,8 +152,8 @@ T {matched tail} 215 120 0 0 0.16 0.16 {}
 T {reset switch, side B} 660 -230 0 1 0.16 0.16 {}
 T {diode clamp, side B} 430 45 0 1 0.16 0.16 {}
 T {output-line clamp, side B} 790 45 0 1 0.16 0.16 {}
-T {2 kOhm: gm R/2 near 0.3, G_m,pix about 250 uS;
-the OTA input copy cancels the curvature} -95 -85 0 0 0.16 0.16 {}
+T {2 kOhm in two halves, SM between them: gm R/2 near 0.3,
+G_m,pix about 250 uS; the OTA input copy cancels the curvature} -95 -85 0 0 0.16 0.16 {}
 T {diode to gate wire} -670 465 0 0 0.16 0.16 {}
 T {drain line, about 1 mm} -430 465 0 0 0.16 0.16 {}
 T {reset line, about 1 mm} -190 465 0 0 0.16 0.16 {}

@@ -31,7 +31,9 @@ C {cells/sh_nmos.sym} -360 -100 0 0 {name=M6A l=0.3u w=2u ng=1 m=1 model=sg13_lv
 C {cells/sh_nmos.sym} 360 -100 0 1 {name=M6B l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.58p ad=0.58p ps=2.58u pd=2.58u}
 C {cells/sh_nmos.sym} -200 -160 0 0 {name=M7A l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}
 C {cells/sh_nmos.sym} 200 -160 0 1 {name=M7B l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}
-C {sg13g2_pr/rppd.sym} 0 -80 0 0 {name=RDO model=rppd w=1u l=7.5u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -60 -80 0 0 {name=RDOA model=rppd w=1u l=3.6u m=1 b=0 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 60 -80 2 0 {name=RDOB model=rppd w=1u l=3.6u m=1 b=0 body=VSS spiceprefix=X}
+C {devices/iopin.sym} 0 -50 1 0 {name=p18 lab=TM}
 C {cells/sh_nmos.sym} -160 0 0 1 {name=M8A l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_nmos.sym} 160 0 0 0 {name=M8B l=4u w=80u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=18.4p ad=13.6p ps=41.84u pd=1.36u}
 C {cells/sh_pmos.sym} -700 -340 0 0 {name=M9A l=1u w=96u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=18.24p ad=16.32p ps=20.56u pd=4.08u}
@@ -141,8 +143,12 @@ N 310 450 400 450 {}
 N 400 450 400 420 {}
 N 510 330 400 330 {}
 N 510 450 400 450 {}
-N -180 -110 0 -110 {}
-N 180 -50 0 -50 {}
+N -180 -110 -60 -110 {}
+N 180 -50 120 -50 {}
+N 120 -50 120 -110 {}
+N 120 -110 60 -110 {}
+N -60 -50 0 -50 {}
+N 0 -50 60 -50 {}
 N -140 0 140 0 {}
 N 0 0 0 60 {}
 N 0 -460 0 -500 {}
@@ -239,7 +245,7 @@ C {devices/lab_pin.sym} 570 330 0 1 {name=l61 sig_type=std_logic lab=VCMO}
 C {devices/lab_pin.sym} 570 450 0 1 {name=l62 sig_type=std_logic lab=VBNCM}
 C {devices/lab_wire.sym} -60 450 0 0 {name=l63 sig_type=std_logic lab=CMC}
 C {devices/lab_wire.sym} -150 -110 0 0 {name=l64 sig_type=std_logic lab=TA}
-C {devices/lab_wire.sym} 110 -50 0 0 {name=l65 sig_type=std_logic lab=TB}
+C {devices/lab_wire.sym} 150 -50 0 0 {name=l65 sig_type=std_logic lab=TB}
 C {devices/lab_pin.sym} -900 700 1 0 {name=l66 sig_type=std_logic lab=COLA}
 C {devices/lab_pin.sym} -780 700 1 0 {name=l67 sig_type=std_logic lab=COLB}
 C {devices/lab_pin.sym} -660 700 1 0 {name=l68 sig_type=std_logic lab=INP}
@@ -321,7 +327,7 @@ near 45 ns at slow-hot} 920 520 0 0 0.16 0.16 {}
 T {as MS1A} 570 500 0 1 0.16 0.16 {}
 T {as MS1A} 310 250 0 1 0.16 0.16 {}
 T {as MS1A} 310 500 0 1 0.16 0.16 {}
-T {2 kOhm, as the pixel's RDEG} -70 -140 0 0 0.16 0.16 {}
+T {2 kOhm in two halves, as the pixel's; TM to sh_diode_cm} -70 -140 0 0 0.16 0.16 {}
 T {reference line} -670 1055 0 0 0.16 0.16 {}
 T {driver line} -430 1055 0 0 0.16 0.16 {}
 T {bias lines} -70 1055 0 0 0.16 0.16 {}

@@ -42,6 +42,15 @@ keeps G_m of the pixel near 0.25 mS, which refers the column's noise to the diod
 clock logic on inner rails from a MOS divider and opens its input gate, grounds its bottom plate and only
 then discharges its gate, so that no device sees more than 1.32 V between two terminals.
 
+While the diodes float, the photocurrent's slow common-mode diffusion tail and half of each signal
+discharge both of them, by some 0.15 V after a bright gate-8 release, which would take the pixel tails out
+of saturation. sh_diode_cm holds their common mode: it compares the midpoint of the pixel's degeneration
+with that of the OTA input pair's and lifts both diodes through 55 fF caps until the two agree, so that
+at the signal sample the pixel pair runs at the OTA pair's operating point whatever the light. The
+midpoints are virtual grounds for the difference, which the loop leaves alone. In reset its drive rests
+at an NMOS gate voltage near 0.35 V with about 0.6 V of room above it, enough for some 165 mV of common
+mode.
+
 .. list-table:: Signal chain at tt, 1.2 V, 27 C
    :header-rows: 1
 
@@ -80,11 +89,11 @@ Ports
      - Ports
      - Contents
    * - sh_pixel_gm
-     - PDA PDB DA DB COLA COLB RST CLAMP VCL VBN VSS
-     - M1A/B 20/1 um at 15 uA with RDEG 2 kOhm between the sources and 15 uA tails (80/4 um); reset switches M3A/B (4/0.3 um) to the OTA outputs; clamps M5A/B (diodes, 1/0.3 um) and M6A/B (OTA outputs, 4/0.3 um) to VCL
+     - PDA PDB DA DB COLA COLB RST CLAMP VCL VBN VSS SM X
+     - M1A/B 20/1 um at 15 uA with RDEG 2 kOhm between the sources in two halves (midpoint SM) and 15 uA tails (80/4 um); reset switches M3A/B (4/0.3 um) to the OTA outputs; clamps M5A/B (diodes, 1/0.3 um) and M6A/B (OTA outputs, 4/0.3 um) to VCL; 55 fF caps CCA/CCB from each diode to X
    * - sh_tia
-     - COLA COLB FA FB VCMO VICM XR CM1 CM2 VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS
-     - folded-cascode OTA whose folding nodes FA/FB take the pixel's drains; weak-inversion fold sources M5/M9 (96/1 um) and top cascodes M10 (40/0.5 um); fold sinks M12 (12/0.5 um); input pair copies the pixel's (RDO 2 kOhm); C_F 25 fF, C_A 113 fF; 54 fF across the columns; SC-CMFB with 96 fF sense and 45 fF refresh caps
+     - COLA COLB FA FB VCMO VICM XR CM1 CM2 VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS TM
+     - folded-cascode OTA whose folding nodes FA/FB take the pixel's drains; weak-inversion fold sources M5/M9 (96/1 um) and top cascodes M10 (40/0.5 um); fold sinks M12 (12/0.5 um); input pair copies the pixel's (RDO 2 kOhm in two halves, midpoint TM); C_F 25 fF, C_A 113 fF; 54 fF across the columns; SC-CMFB with 96 fF sense and 45 fF refresh caps
    * - sh_bootswitch
      - IN OUT CLK VDD VSS
      - 1.6/0.13 um NMOS with its own 0.2 pF boost capacitor, clock logic on inner rails from a MOS divider, output dummy; drawn (layout/sh_bootswitch.tcl)
@@ -94,8 +103,11 @@ Ports
    * - sh_follower
      - GP GN OUTP OUTN VBN VSS VDD
      - NMOS followers 30/2 um and sinks 30/4 um at 25 uA
+   * - sh_diode_cm
+     - SM TM RST VBPM X VDD VSS
+     - symmetrical OTA at 2 uA (PMOS pair 4/1 um, mirrors 2/1 um) that drives X until SM equals TM; MX ties X to the gate of MNB while RST is high
    * - sh_bias
-     - IBIAS VCMO VBNPIX VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS
+     - IBIAS VCMO VBNPIX VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS VBPM
      - mirrors from the bench's 10 uA, cascode biases from V_DSAT replicas (MPR, MNR), and the replica column that sets the CMFB reference, decoupled by 0.5 pF
    * - sh_channel (SPICE)
      - PDA PDB OUTP OUTN RST CLAMP XR SRT SRB SST SSB CLR SH CM1 CM2 IBIAS VCMO VCMC VDD VSS
@@ -108,9 +120,10 @@ Ports
 Besides its signal ports, sh_pixel_gm brings out its drains DA/DB, which join the OTA's folding nodes
 FA/FB, and the clamp's control and level (CLAMP, VCL). sh_cds has separate share lines for C_R and C_S, so
 that a later digital-CDS mode can share one capacitor alone. SHRB, SHSB and CLRB are active low, for the
-PMOS switches of sh_cds. The channel ties the OTA's V_ICM to VCMO, the diodes' own reset level.
+PMOS switches of sh_cds. The channel ties the OTA's V_ICM to VCMO, the diodes' own reset level, and
+sh_diode_cm drives X from the midpoints SM and TM; its bias VBPM is the gate of sh_bias's PMOS master.
 
-sh_channel (spice/sh_channel.spice) holds the six leaf cells with kit standard-cell drivers on every
+sh_channel (spice/sh_channel.spice) holds the seven leaf cells with kit standard-cell drivers on every
 control input. The sequencer's outputs drive its control inputs one for one.
 
 .. list-table:: sh_channel
@@ -121,7 +134,7 @@ control input. The sequencer's outputs drive its control inputs one for one.
      - Function
    * - PDA, PDB
      - in
-     - photodiode nodes (n-well cathodes); each totals 200 fF with the pixel's input
+     - photodiode nodes (n-well cathodes); each totals 200 fF for a difference, with the pixel's input
    * - OUTP, OUTN
      - out
      - held output, differential, into the converter's 1 pF each
@@ -308,6 +321,15 @@ Characteristics
      -
      - 1.299 V (ff_hot, -40 C); own limit 1.32
      - stress bench, edges of both directions, -40 and 105 C; extracted sampler; the CI run
+
+The decay rows hold with the benches' photodiode model (benches/lib/photodiode.spice): a drift current
+of 46 uA peak falling with a 10 ns lifetime out of PDA, and out of each node a common-mode diffusion tail
+of half the drift charge (230 fC) with a 9 ns diffusion constant, that is the drift convolved with
+exp(-t/9 ns)/9 ns, of which 8.3% (19 fC a node) arrives after the gate-8 release. A tail of the same
+charge falling with 50 ns from the laser fails. sh_diode_cm makes up some 165 mV of common mode, and such
+a tail brings about 0.5 V after the gate-8 release, so in a probe copy of the decay bench at tt (schematic
+with the extracted core, commit COMMIT) gate 8 read 14 mV where the diffusion tail gives 159 mV, and the
+tracking error was 23 %FS.
 
 The pedestal's sigma comes mostly from the column's own CDS difference, which follows the column
 difference at the reset sample, since the clamp wipes the loop's offset after the reset sample and the
@@ -729,4 +751,8 @@ Limits of this release
 The model is linear and its gain agrees with the transistors within 0.05 to 1.6% over the corners; its
 pedestal spread leaves out the clamp's release kick. The kit's standard-cell drivers in the channel see up
 to 1.36 V between two terminals during edges at 1.32 V (make stress); the analog cells stay within 1.30 V.
+The pixel's input takes some 144 fF of each 200 fF node for a difference, 55 fF of it the common-mode
+coupling caps, which leaves 56 fF for the junction; a larger diode lowers the conversion gain in
+proportion. A common-mode tail that brings more than some 165 mV after release (one of the same charge
+falling with 50 ns, for example) still takes the pixel tails out of saturation.
 The column converter and the digital-CDS mode are not built yet; signoff/pending lists them.

@@ -517,6 +517,65 @@ OpenROAD crash on a fanout count
   In this OpenROAD build, sta::max_fanout_violation_count with no argument stops OpenROAD with signal 11.
   flow/figures.tcl uses report_check_types instead.
 
+Diffusion tail and the diodes' common mode
+------------------------------------------
+
+The entries below are from single benches at single corners (signoff sim) and probe decks on copies of
+the channel, schematic with the extracted core, from commit 6bc4099 on.
+
+Diffusion tail drawn faster than the light
+  pd_shot started the common-mode tail at the laser and let it fall with 9 ns, while the drift current it
+  belongs to falls with the 10 ns lifetime. A diffusion current is the light convolved with the diffusion
+  response, so it cannot fall faster than the light. Redrawn with the same charge (half the drift charge a
+  node) and diffusion constant as (i_fl tau_fl / 2) (exp(-t/tau_fl) - exp(-t/tau_cm)) / (tau_fl - tau_cm),
+  two exponential sources a node, in benches/lib/photodiode.spice and model/sh_photodiode.sv. 8.3% of the
+  tail's 230 fC is still to come at the gate-8 release, 19 fC a node or 95 mV on 200 fF, against 1.3%
+  before. The decay bench on the channel as it was then read 1.12, 3.15, 1.00 and 1.09 %FS at tt, ss_cold,
+  ff_hot and ff, 105 C, 1.08 V, every one over the 0.5 %FS rows.
+
+Pixel tails out of saturation after release
+  Probe frames at ss_cold: between release and the gate-8 signal sample the diodes' common mode fell
+  143 mV, and it had already sagged 40 mV in reset, where the tail's current reaches the diodes through M3
+  and pulls the column common mode down against the CMFB. The pixel sources fell from 0.158 to 0.040 V.
+  The 80/4 um tails carry 89% of their current at 0.12 V and 65% at 0.04 V (g_ds 9.5 uS at 15 uA), so
+  gate 8 read 11% low against gates 10 and 12. At tt the sources fell from 0.226 to 0.094 V, the tails'
+  lost current went to the fold, the column common mode rose 61 mV, and gate 8 read 4% low.
+
+What could not give the room
+  About 80 to 100 mV of source room was missing at ss_cold. A higher diode reset level needs the OTA's
+  output common mode above 0.55 V, which the specification sets, or a level shift in the M3 path. By hand,
+  a resistive shift of 0.1 V (20 kOhm at 5 uA) puts some 18 nV/rtHz into the reset sample over the reset
+  loop's 80 MHz, near 200 e-, and sizing gives 30 to 40 mV at most: M1 at a lower density or longer
+  (reverse short-channel effect) takes more of the node's 200 fF than there is, tails at a lower density
+  gain 10 to 15 mV, and less pixel current costs noise.
+
+Diodes' common mode held while they float
+  Fix: sh_diode_cm, a symmetrical OTA of 2 uA, compares the midpoint SM of the pixel's degeneration (RDEG in
+  two halves) with the midpoint TM of the OTA input pair's (RDO in two halves) and drives a line PDCM that
+  lifts both diodes through 55 fF caps (CCA, CCB). The midpoints are virtual grounds for the difference, so
+  the loop sees the common mode alone, and at the signal sample the pixel pair sits at the OTA pair's
+  operating point whatever the light. In reset MX ties PDCM to the gate of MNB, where MNOB matches MNB. A
+  probe deck with an ideal transconductor in its place read 0.093 and 0.046 %FS at tt and ss_cold. The
+  first cut tied PDCM to VSS in reset and used 45 fF caps (decay 0.098, 0.051, 0.236 and 0.323 %FS at tt,
+  ss_cold, ff_hot and ff, 105 C, 1.08 V), but in a dark frame PDCM rests some 60 mV over VSS, where MNOB
+  leaves saturation and the loop keeps little gain. With the reset level at MNB's gate PDCM rose from
+  0.36 to 0.82 V in the full-scale frame at ss_cold, and SM settled 10 mV under TM.
+
+Margin of a loop with two active devices
+  The stability bench's return ratio of the nonreciprocal part assumes that every active device lies on
+  one side of its two ports. With the ports at SM and PDCM the pixel's source follower and sh_diode_cm
+  were on opposite sides and the loop read 33 deg. With the diodes' common mode as the first port and PDCM
+  as the second, both active devices are on the forward side and the coupling caps form the return, and
+  the loop reads 92 deg at tt, -40 C, a single pole as the circuit suggests.
+
+Node capacitance taken on the difference
+  The noise deck set the junction from a current into PDA alone, with PDB floating. With the common mode
+  held, PDB moves against PDA and that figure no longer describes the node, so the deck now takes the
+  pixel's input from a differential current: 144 fF at tt, of which 55 fF are the coupling caps, leaving
+  56 fF of junction. PDB no longer follows 11% of a step on PDA, so the charge gain rose 12% (A_q 36.4 to
+  41.0 mV/fC) and every noise term fell 11 to 12% in electrons. The full scale in electrons fell by the same
+  share, so the dynamic range did not move.
+
 CI time
 -------
 

@@ -264,3 +264,9 @@ Faults reported against the channel after sign-off, each in at most one row.
      - Low
      - Both corrected; the reset states have no OTA figure.
      - Stability bench, the CI run.
+   * - R2
+     - A diffusion tail following the light (19 fC a node after the gate-8 release) took the pixel tails
+       out of saturation: decay 3.15 %FS at ss_cold.
+     - High
+     - sh_diode_cm holds the diodes' common mode.
+     - Decay bench; row diode_cm_phase_margin.

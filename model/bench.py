@@ -100,7 +100,7 @@ def run(command, folder, output):
 def spread_copies():
     lines = []
     for copy in range(1, SPREAD_COPIES + 1):
-        lines += [f"xk{copy} p_rst col fold vdd 0 kick_fixture", f"xf{copy} gate vdd 0 follower_fixture"]
+        lines += [f"xk{copy} p_rst col fold xcm vdd 0 kick_fixture", f"xf{copy} gate vdd 0 follower_fixture"]
         for node in ("pda", "pdb"):
             lines += [f".meas tran {node}_pre_{copy} find v(xk{copy}.{node}) at=9.9n",
                       f".meas tran {node}_post_{copy} find v(xk{copy}.{node}) at=39n"]

@@ -2,8 +2,9 @@
 
 The pixel and TIA come from the noise deck's frozen states: in reset, the diode differential per current out
 of PDA (z_loop_ohm) and the loop's corner (tau_loop_ns); in the clamp, the same (z_clamp_ohm, tau_clamp_ns);
-in integration, the column per volt of PDA - PDB (a_col), the share of a PDA step that PDB follows
-(pdb_follow), the sign of that gain (a_col_real), the node's capacitance (c_pd) and the column's corner for a charge (tau_col_ns). The noise
+in integration, the column per volt of PDA - PDB (a_col), the share of q/c_pd that PDA - PDB loses for a
+charge q into PDA (pdb_follow), the sign of that gain (a_col_real), the node's capacitance (c_pd) and the
+column's corner for a charge (tau_col_ns). The noise
 deck's post script gives readout_e. The share network, the follower and the hold come from the block bench
 benches/blocks/cds_follower.sp: k_sh for both signs, a_sf, the dark frame's pedestal, the time to 0.1%
 (t01_ns) and the droop of a held output over 2 us.
@@ -71,8 +72,8 @@ def extract(noise, noise_post, share, spread_values):
         raise figures.MissingFigure(f"a_col_real = {a_col_real:g} is not nearly real against a_col = {a_col:g}")
     a_col = math.copysign(a_col, a_col_real)
 
-    if not 0 <= follow < 0.5:
-        raise figures.MissingFigure(f"pdb_follow = {follow:g} is outside 0 to 0.5")
+    if not -0.1 < follow < 0.5:
+        raise figures.MissingFigure(f"pdb_follow = {follow:g} is outside -0.1 to 0.5")
 
     # mV/fC equals V/pC: the column volts per coulomb, 1e12 times that
     charge_gain = abs(a_col) * (1 - follow) / c_pd

@@ -2,8 +2,8 @@
 
 // The benches' photodiode sources (benches/lib/photodiode.spice) as the charge drawn from each diode node
 // since time zero: charge packets as 2 ns trapezoids, and laser shots of an excitation pulse, a drift decay
-// out of PDA and a common-mode tail out of both nodes. Times in ns, currents in A, charges in C. The charge
-// is exact at every update, so the model's steps lose none of it.
+// out of PDA and a common-mode diffusion tail out of both nodes. Times in ns, currents in A, charges in C.
+// The charge is exact at every update, so the model's steps lose none of it.
 module sh_photodiode #(
   parameter int  EVENTS = 64,
   parameter real TAU_CM = 9.0,
@@ -71,11 +71,15 @@ module sh_photodiode #(
   endfunction
 
   function automatic real charge_of(int i, real t, bit node_b);
-    real q;
+    real q, tail, diffusion;
     if (kind[i] == PACKET)
       return (on_b[i] == node_b)
         ? trapezoid_charge(t, start[i], start[i] + 0.1, start[i] + 2.0, start[i] + 2.1, charge[i] / 2.0e-9) : 0.0;
-    q = exp_charge(t, start[i], drift[i] * tau[i] / (2.0 * TAU_CM), TAU_CM);
+    // diffusion tail, the drift convolved with exp(-t/TAU_CM)/TAU_CM. A lifetime equal to TAU_CM is moved
+    // by 1 ps to avoid dividing by zero, which changes the charge by less than 1e-4.
+    diffusion = ($abs(tau[i] - TAU_CM) < 0.001) ? TAU_CM + 0.001 : TAU_CM;
+    tail = drift[i] * tau[i] / (2.0 * (tau[i] - diffusion));
+    q = exp_charge(t, start[i], tail, tau[i]) - exp_charge(t, start[i], tail, diffusion);
     if (!node_b)
       q = q + exp_charge(t, start[i], drift[i], tau[i])
             + trapezoid_charge(t, start[i], start[i] + 0.1, start[i] + 0.4, start[i] + 0.5, charge[i] / 0.4e-9);

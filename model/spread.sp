@@ -5,22 +5,24 @@ model spread: the pixel's release kick and the follower's offset, in mismatched 
 * (xk1 ... of kick_fixture, xf1 ... of follower_fixture) and their measures, since a deck has no loop.
 
 .param vdd=1.2 vcm_ota=0.55 vcm_cds=0.92 ibias=10u
-.param c_node=200f c_in_pix=63f
+.param c_node=200f c_in_pix=144f
 
 vdd vdd 0 {vdd}
 vcol col 0 {vcm_ota}
 vfold fold 0 {vdd - 0.3}
+* the diodes' common-mode drive at its reset level, MNB's gate in sh_diode_cm
+vxcm xcm 0 0.35
 vgate gate 0 {vcm_cds - 0.11}
 * reset released at 10 ns through each copy's own kit buffer
 vrst p_rst 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
 * pixel in reset, its drains at the fold level and its columns at the OTA's common mode, each through the
 * column's impedance; the junction capacitors make 200 fF nodes with the pixel's input
-.subckt kick_fixture P_RST COL FOLD VDD VSS
+.subckt kick_fixture P_RST COL FOLD XCM VDD VSS
 xdrv rst P_RST VDD VSS sg13g2_buf_4
 ib VDD vbn {ibias / 2}
 xmb vbn vbn VSS VSS sg13_lv_nmos w=20u l=4u ng=1 m=1 as=4.6p ad=4.6p ps=20.46u pd=20.46u
-xpix pda pdb da db cola colb rst VSS COL vbn VSS sh_pixel_gm
+xpix pda pdb da db cola colb rst VSS COL vbn VSS sm XCM sh_pixel_gm
 cja pda VSS {c_node - c_in_pix}
 cjb pdb VSS {c_node - c_in_pix}
 rda FOLD da 5k

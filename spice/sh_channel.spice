@@ -20,12 +20,16 @@ xdshs shs_b SH VDD VSS sg13g2_inv_2
 xdclr clr_b CLR VDD VSS sg13g2_inv_4
 
 * bias
-xbias IBIAS VCMO vbnpix vbps vbp vbpc vbnc vbnt vbncm VDD VSS sh_bias
+xbias IBIAS VCMO vbnpix vbps vbp vbpc vbnc vbnt vbncm VDD VSS vbpm sh_bias
 
 * pixel pair and column TIA: the pixel's drains join the OTA's folding nodes, and its reset switches tie
 * each diode to its own OTA output; the OTA inputs are reset to VCMO, the diodes' own reset level
-xpix PDA PDB fa fb cola colb rst_d clamp_d VCMO vbnpix VSS sh_pixel_gm
-xtia cola colb fa fb VCMO VCMO xr_d cm1_d cm2_d vbps vbp vbpc vbnc vbnt vbncm VDD VSS sh_tia
+xpix PDA PDB fa fb cola colb rst_d clamp_d VCMO vbnpix VSS sm pdcm sh_pixel_gm
+xtia cola colb fa fb VCMO VCMO xr_d cm1_d cm2_d vbps vbp vbpc vbnc vbnt vbncm VDD VSS tm sh_tia
+
+* while the diodes float, pdcm lifts both through their coupling caps until the pixel's source midpoint
+* sm sits at the OTA input pair's tm, so the pixel tails keep their dark operating point
+xdcm sm tm rst_d vbpm pdcm VDD VSS sh_diode_cm
 
 * samplers: top plates from COLA, bottom plates from COLB
 xsrt cola rt srt_d VDD VSS sh_bootswitch

@@ -145,6 +145,13 @@ def test_cap_across_columns_counts_twice_in_the_column_load():
     assert estimate(wide, "share and CLR kT/C") == estimate(plain, "share and CLR kT/C")
 
 
+def test_split_degeneration_adds_its_halves():
+    # each half rppd 1 x 4.75 um, b = 0, typ, 27 C: 260 * 4.75 / 1.012 + 70 = 1290.36 Ohm, 2580.73 Ohm in all
+    hand_op = corner_file("hand", "op_hand.txt")
+    corners, _ = report("--netlist", CASES / "channel_split_degeneration.spice", "--op", hand_op)
+    assert corners["hand"]["R_deg"] == ["2.5807 kOhm"]
+
+
 @pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
 def test_worst_corner_independent_of_order(order):
     ops = [corner_file(name, f"op_{name}.txt") for name in order]
@@ -179,6 +186,7 @@ def test_noise_figures_beside_estimates(tmp_path):
         ("garbled_value.spice", "XCS2 w=abc is not a number"),
         ("garbled_no_ends.spice", "has no .ends"),
         ("garbled_line.spice", "can't parse 'm=1 b=2'"),
+        ("garbled_half_degeneration.spice", "needs XRDEG or XRDEGA and XRDEGB"),
     ],
 )
 def test_garbled_netlist_fails(netlist, expected):

@@ -20,7 +20,9 @@ apart (A 0.18-um CMOS Array Sensor for Integrated Time-Resolved Fluorescence Det
 III.B). Two departures from that reference make it work on this kit at 1.2 V: the pixel's drains join the
 OTA's folding nodes, so the pixel pair acts as a second input of the folded cascode at a nearly fixed V_DS,
 and the OTA's input stage is a copy of the pixel's, so the two transconductors' curvature cancels in the
-column gain.
+column gain. While the diodes float, a small OTA (sh_diode_cm) holds their common mode through two 55 fF
+caps, so that the photocurrent's slow common-mode diffusion tail cannot take the pixel tails out of
+saturation.
 
 ```
             sh_pixel_gm                 sh_tia                      4 x sh_bootswitch     sh_cds               sh_follower
@@ -28,6 +30,7 @@ column gain.
        │  tails, clamps M5/M6 │         OTA, copy of the pair  ├─ SR_B ─ RB ┘      ├─ share ─ GP ─ NMOS SF ── OUTP ─┤1 pF
  PDB ──┴── reset M3 ◄─────────┴─ COLA/COLB (OTA outputs) ──────├─ SS_T ─ ST ┐ C_S ├─ CLR to VCMC 0.92 V
    (photodiode model, bench)     C_F/C_A feedback, SC-CMFB     └─ SS_B ─ SB ┘      └─ share ─ GN ─ NMOS SF ── OUTN ─┤1 pF
+ sh_diode_cm: PDCM lifts PDA and PDB through 55 fF caps until the pixel's source midpoint SM equals the OTA pair's TM.
  sh_bias: IBIAS 10 uA to every bias and the CMFB reference.
  sh_sequencer (SystemVerilog) through kit standard cells: RST CLAMP XR SR_T SR_B SS_T SS_B CLR SH CM1 CM2
 ```
