@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} -80 500 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 40 500 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 160 500 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {2 uA from the 10/2 master on VBPM} 40 -330 0 0 0.16 0.16 {}
-T {pixel source midpoint against the OTA pair's; weak inversion at 1 uA, 2.5 mV sigma} -420 -260 0 0 0.16 0.16 {}
-T {loads and mirrors at L 1: their poles stay above 100 MHz} -420 0 0 0 0.16 0.16 {}
+T {pixel source midpoint against the OTA pair's, weak inversion at 1 uA, 2.5 mV sigma} -420 -260 0 0 0.16 0.16 {}
+T {loads and mirrors at L 1, so their poles stay above 100 MHz} -420 0 0 0 0.16 0.16 {}
 T {I_A sources X through MPD and MPO} -460 -360 0 0 0.16 0.16 {}
 T {I_B sinks X} 440 -30 0 0 0.16 0.16 {}
 T {ties X to DB while RST is high, so that X starts where MNOB matches MNB} 640 -30 0 0 0.16 0.16 {}
-T {Holds the diodes' common mode during integration: X lifts both diodes through their coupling capacitors
-until the pixel sources' midpoint sits at the OTA input pair's. X rests at MNB's gate in reset and rises with the
-diodes' common-mode discharge, about 0.6 V of range.} -700 -500 0 0 0.25 0.25 {}
+T {Holds the diodes' common mode during integration. X lifts both diodes through their coupling capacitors
+until the pixel sources' midpoint sits at the OTA input pair's. X rests at MNB's gate in reset and rises
+with the diodes' common-mode discharge, with about 0.6 V of room.} -700 -500 0 0 0.25 0.25 {}
 T {estimated wire loads} -220 390 0 0 0.2 0.2 {}

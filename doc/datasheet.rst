@@ -5,7 +5,7 @@ shutterhold is one column channel of a time-gated fluorescence-lifetime imager o
 devices, 1.2 V core, 1.08 to 1.32 V and -40 to 105 C). It reads a pair of n-well/p-substrate photodiodes of
 200 fF a node, whose photocurrent discharges the node, and holds half of signal minus reset, differentially,
 on a follower that drives the next converter's 1 pF inputs. A SystemVerilog sequencer runs each frame at
-200 MHz. Its main figure is the readout noise referred to the diode node: 152.0 e- rms at the worst corner
+200 MHz. Its main figure is the readout noise referred to the diode node: 134.4 e- rms at the worst corner
 (ss, 1.08 V, 105 C) against 250 e-.
 
 Every figure below carries its view and its run. "Schematic, extracted core" is the schematic channel
@@ -13,7 +13,7 @@ Every figure below carries its view and its run. "Schematic, extracted core" is 
 sequencer in the loop) with the extracted layouts of sh_cds and sh_bootswitch inside it. "Extracted" is a
 drawn cell alone, in its own configuration. "Model" is the real-number model (model/sh_channel_model.sv)
 with parameters from block runs at the same corner. Unless another run is named, figures come from
-the fresh-clone CI run of commit 8a210b7 ("the CI run" below): `signoff run` of signoff/shutterhold.toml,
+the fresh-clone CI run of commit 8f9e410 ("the CI run" below): `signoff run` of signoff/shutterhold.toml,
 signoff/sh_cds.toml and signoff/sh_bootswitch.toml inside .ci/run.
 
 Design
@@ -35,9 +35,8 @@ The folded cascode runs its fold sources and sinks in weak inversion. Both casco
 V_DSAT replicas: a narrow device whose gate is the bias itself, under a diode at the cascode's own current
 density, so that the fold node sits about five thermal voltages under VDD and the sinks' drain about five
 over VSS at every process, resistor and temperature corner. The switched-capacitor CMFB senses each column
-through 96 fF into a light CMC node (fold sinks 12/0.5 um), which holds the column common mode within
-about 12 mV when a bright frame lowers the diodes' common mode. A 54 fF capacitor across the columns sets
-the column's noise bandwidth (tau_col 36 ns at tt, 49 ns at ss_cold and 105 C), and the light degeneration
+through 96 fF into a light CMC node (fold sinks 12/0.5 um). A 54 fF capacitor across the columns sets
+the column's noise bandwidth (tau_col 37 ns at tt, 49 ns at ss_cold and 105 C), and the light degeneration
 keeps G_m of the pixel near 0.25 mS, which refers the column's noise to the diode. Each sampler runs its
 clock logic on inner rails from a MOS divider and opens its input gate, grounds its bottom plate and only
 then discharges its gate, so that no device sees more than 1.32 V between two terminals.
@@ -59,12 +58,12 @@ mode.
      - Value
      - View and run
    * - Diode node
-     - junction capacitor plus the pixel's input (Miller term included)
-     - 200 fF, of which 62.8 fF is the pixel's
-     - noise deck's integrate state in the model bench; schematic, extracted core; CI run of commit 8a210b7
+     - junction capacitor plus the pixel's input (Miller term and coupling caps included), for a difference
+     - 200 fF, of which 143.1 fF is the pixel's
+     - noise deck's integrate state in the model bench; schematic, extracted core; CI run of commit 8f9e410
    * - Column
-     - A_q = A_col (1 - f) / C_PD, f the share of a PDA step that PDB follows
-     - A_col -8.20 V/V, f 0.112, A_q 36.41 mV/fC
+     - A_q = A_col (1 - f) / C_PD, f the share of q/C_PD that the difference loses for a charge q on PDA
+     - A_col -8.20 V/V, f 0.000, A_q 41.01 mV/fC
      - the same run
    * - Share
      - V_G = k_sh (V_S - V_R), samplers included
@@ -76,7 +75,7 @@ mode.
      - the same block bench
    * - Conversion gain
      - A_q k_sh A_sf q, for a charge packet after release
-     - 2.128 uV/e- (transistors), 2.129 uV/e- (model)
+     - 2.427 uV/e- (transistors), 2.398 uV/e- (model)
      - model bench; schematic with extracted core, and model
 
 Ports
@@ -245,38 +244,40 @@ Characteristics
      - Worst over the corners run
      - Conditions, view and run
    * - Readout noise, diode reset excluded, referred to 200 fF
-     - 132.9 e- rms
-     - 152.0 e- rms (ss_cold at 105 C); limit 250, own limit 200
+     - 117.8 e- rms
+     - 134.4 e- rms (ss_cold at 105 C); limit 250, own limit 200
      - .noise estimate of frozen frame states at tt, ss_cold and ff_hot, each at -40 and 105 C; schematic,
        extracted core; the CI run
    * - Conversion gain, charge packet after release
-     - 2.128 uV/e-
-     - 2.091 (ss_cold) to 2.182 (ff_hot)
+     - 2.427 uV/e-
+     - 2.319 (ss_cold) to 2.550 (ff_hot)
      - model bench's transistor frame; schematic, extracted core; the CI run
    * - Full scale
-     - +-150 mV differential, 70,500 e- (11.3 fC)
+     - +-150 mV differential, 61,800 e- (9.9 fC)
      -
      - from the conversion gain
    * - Gain of a gated 10 ns decay against a charge packet
-     - 1.165
-     - 1.137 (ss_cold) to 1.209 (ff_hot)
-     - model bench's transistor frame, gate delay 8; the reset loop's frozen term, the same for every gate
-       of a single exponential; schematic, extracted core; the CI run
+     - 1.150
+     - 1.131 (ss_cold) to 1.183 (ff_hot)
+     - model bench's transistor frame, gate delay 8, with the decay bench's diffusion tail; the reset
+       loop's frozen term, the same for every gate of a single exponential; schematic, extracted core; the
+       CI run
    * - Tracking of a gated decay at gate delays 8, 10, 12, after dark subtraction and a fitted gain
-     - 0.27 %FS
-     - 0.33 %FS (ff_hot); 0.40 %FS at ff, 105 C, 1.08 V; limit 0.5
-     - decay bench, full-scale frame first; schematic, extracted core; the CI run
+     - 0.14 %FS
+     - 0.26 %FS (ff_hot); 0.44 %FS at ff, 105 C, 1.08 V; limit 0.5
+     - decay bench, full-scale frame first, gate 8 reading 148 to 172 mV; diffusion tail of 230 fC a node
+       with a 9 ns diffusion constant (below); schematic, extracted core; the CI run
    * - Nonlinearity over exactly +-150 mV held
-     - 0.27 %FS
-     - 0.28 %FS (ss_cold); limit 0.5
+     - 0.07 %FS
+     - 0.14 %FS (ss_cold); limit 0.5
      - linearity bench, ten packets scaled per corner; schematic, extracted core; the CI run
    * - Held output settling, 0.1% of a 150 mV step
-     - 21.3 ns at -40 C, 30.4 ns at 105 C
-     - 30.6 ns (ss_cold at 105 C); limit 50
+     - 21.2 ns at -40 C, 30.5 ns at 105 C
+     - 30.5 ns (tt at 105 C); limit 50
      - settle bench, timed from the SH input's 50% point; schematic, extracted core; the CI run
    * - Held output settling, 0.01% of 150 mV
      -
-     - 38.3 ns (ff_hot)
+     - 38.4 ns (ff_hot)
      - settle bench; stretch row, limit 50; the CI run
    * - Shortest integration for a settled column
      - 76 clocks (380 ns)
@@ -287,8 +288,8 @@ Characteristics
      - 0.30 mV (ff_hot, 105 C); limit 1
      - droop bench; schematic, extracted core; the CI run
    * - CDS pedestal at the output, follower offset included, untrimmed
-     - mean -0.16 mV, sigma 0.97 mV
-     - mean - 3 sigma -3.37 mV (ff_hot, mean -0.09, sigma 1.09); limit 6, own limit 4.8
+     - mean 0.04 mV, sigma 0.93 mV
+     - mean + 3 sigma 3.65 mV (ff_hot, mean 0.16, sigma 1.17); limit 6, own limit 4.8
      - pedestal bench, 30 mismatch samples at each of tt, ss_cold, ff_hot; schematic, extracted core; the
        CI run
    * - Follower sink V_DS - V_DSAT over the swing
@@ -296,15 +297,20 @@ Characteristics
      - 237 mV (ss_cold); limit 0
      - follower bench, gates 0.72 to 0.97 V; schematic; the CI run
    * - Supply current
-     - 0.237 mA
+     - 0.243 mA
      -
      - power bench, two frames with light; schematic, extracted core; limit 1.2 mA; the CI run
    * - Phase margins: OTA in the integration state, its common mode, the reset loop
      -
-     - 87.8, 90.6, 76.1 deg; limits 55, 55, 45
+     - 87.9, 90.7, 75.6 deg; limits 55, 55, 45
      - stability bench with the hold load, at -40 and 105 C; schematic, extracted core; the CI run. The
        OTA's margin is its loop broken at its inputs with RST off and C_S on the columns; the reset
        states (RST on, C_R the hold load) have no OTA figure of their own.
+   * - Phase margin of the diodes' common-mode loop (sh_diode_cm), integration state
+     -
+     - 88.5 deg (ff_hot, -40 C), crossover 6.0 to 11.1 MHz; own limit 55
+     - stability bench, loop between the diodes' common mode and PDCM, at -40 and 105 C; schematic,
+       extracted core; the CI run
    * - Start-up from a supply ramp, every capacitor discharged
      - started
      - started at every corner
@@ -328,7 +334,7 @@ of half the drift charge (230 fC) with a 9 ns diffusion constant, that is the dr
 exp(-t/9 ns)/9 ns, of which 8.3% (19 fC a node) arrives after the gate-8 release. A tail of the same
 charge falling with 50 ns from the laser fails. sh_diode_cm makes up some 165 mV of common mode, and such
 a tail brings about 0.5 V after the gate-8 release, so in a probe copy of the decay bench at tt (schematic
-with the extracted core, commit COMMIT) gate 8 read 14 mV where the diffusion tail gives 159 mV, and the
+with the extracted core, the channel of commit 8f9e410) gate 8 read 14 mV where the diffusion tail gives 159 mV, and the
 tracking error was 23 %FS.
 
 The pedestal's sigma comes mostly from the column's own CDS difference, which follows the column
@@ -343,11 +349,13 @@ budget/budget.py sums the thermal and kT/C terms by hand formula at each corner'
 CMOS Array Sensor for Integrated Time-Resolved Fluorescence Detection, Section IV, Eq. 11 to 18) and sets
 each beside the matching term of the noise bench's .noise runs. The table below was written by
 ``make budget`` (mk/budget.mk) from the noise bench at the three corners, each at its own temperature (27,
--40 and 105 C), on the schematic channel with the extracted core, on commit e628ea9; both columns are
+-40 and 105 C), on the schematic channel with the extracted core, on commit 8f9e410; both columns are
 estimates. The hand formulas treat the two CDS samples as independent and open loop and take the column's
 bandwidth from C_R or C_S, C_F in series with C_A, the CMFB sense caps and the cap across the columns, so
-they err high (170.9 e- at ff_hot against 144.1 e- from .noise). The follower term is the one where
-.noise is higher, since its sinks add to kT/C of the 1 pF load.
+they err high (170.8 e- at ff_hot against 126.0 e- from .noise). They refer every term to the diode on
+200 fF without the share of a step that PDB once followed, so they did not move when sh_diode_cm removed
+that share, while the .noise column fell 11 to 12%. The follower
+term is the one where .noise is higher, since its sinks add to kT/C of the 1 pF load.
 
 .. list-table::
    :header-rows: 1
@@ -360,100 +368,100 @@ they err high (170.9 e- at ff_hot against 144.1 e- from .noise). The follower te
    * - tt
      - pixel pair, rppd and tails
      - 63.2
-     - 42.4
-     - 0.670
+     - 37.4
+     - 0.592
    * - tt
      - OTA, column sources and CMFB
-     - 125.5
-     - 107.6
-     - 0.857
+     - 125.4
+     - 95.4
+     - 0.761
    * - tt
      - kT/C of C_R and C_S
      - 30.8
-     - 22.9
-     - 0.743
+     - 20.3
+     - 0.659
    * - tt
      - share and CLR kT/C
      - 37.8
-     - 29.3
-     - 0.776
+     - 26.0
+     - 0.689
    * - tt
      - follower and its load
      - 38.7
-     - 53.9
-     - 1.391
+     - 47.8
+     - 1.236
    * - tt
      - sum of squares
-     - 153.7
-     - 132.9
-     - 0.865
+     - 153.6
+     - 117.8
+     - 0.767
    * - ss_cold
      - pixel pair, rppd and tails
-     - 55.7
-     - 38.9
-     - 0.699
+     - 55.6
+     - 34.6
+     - 0.622
    * - ss_cold
      - OTA, column sources and CMFB
-     - 110.7
-     - 97.1
-     - 0.877
+     - 110.6
+     - 86.7
+     - 0.784
    * - ss_cold
      - kT/C of C_R and C_S
      - 27.2
-     - 20.1
-     - 0.738
+     - 18.0
+     - 0.661
    * - ss_cold
      - share and CLR kT/C
      - 32.9
-     - 28.6
-     - 0.868
+     - 25.6
+     - 0.777
    * - ss_cold
      - follower and its load
      - 35.3
-     - 47.9
-     - 1.359
+     - 42.9
+     - 1.217
    * - ss_cold
      - sum of squares
-     - 135.7
-     - 120.2
-     - 0.886
+     - 135.6
+     - 107.4
+     - 0.792
    * - ff_hot
      - pixel pair, rppd and tails
      - 70.8
-     - 47.4
-     - 0.669
+     - 41.6
+     - 0.588
    * - ff_hot
      - OTA, column sources and CMFB
-     - 139.7
-     - 115.9
-     - 0.830
+     - 139.6
+     - 101.2
+     - 0.724
    * - ff_hot
      - kT/C of C_R and C_S
      - 34.0
-     - 25.8
-     - 0.757
+     - 22.5
+     - 0.661
    * - ff_hot
      - share and CLR kT/C
      - 42.4
-     - 29.9
-     - 0.705
+     - 26.2
+     - 0.617
    * - ff_hot
      - follower and its load
      - 41.3
-     - 59.5
-     - 1.440
+     - 52.0
+     - 1.260
    * - ff_hot
      - sum of squares
-     - 170.9
-     - 144.1
-     - 0.844
+     - 170.8
+     - 126.0
+     - 0.737
 
 The largest term at every corner is the OTA's, with the column and fold sources that carry the pixel's and
 the OTA pair's DC in weak inversion. Each column node carries 0.78 mS of noise conductance at tt (budget
 script), well above the 0.3 mS of the first plan, because the fold sources keep no degeneration for the
 column's headroom at 1.08 V. The noise is held down instead by G_m of the pixel (247 uS at tt with 2 kOhm
 between the sources, against about 140 uS with 8 kOhm), which refers the column's noise to the diode, and
-by the column's bandwidth, which the CMFB sense caps and the cap across the columns set (tau_col 36 ns at
+by the column's bandwidth, which the CMFB sense caps and the cap across the columns set (tau_col 37 ns at
 tt). The noise bench's total at every corner and temperature is in the characteristics above.
 
 .. image:: frame_tt.png
@@ -487,7 +495,8 @@ Model
 model/sh_channel_model.sv is a real-number model of the channel, driven by the sequencer's outputs and by
 the charge drawn from each diode node. While the clamp is on, the diode differential relaxes to -Z_clamp I
 with tau_clamp; in reset it relaxes to -Z_loop I with tau_loop; after release it integrates -(1 - f) I /
-C_PD. The column follows the diode in reset and relaxes to A_col times it after release, with tau_col. The
+C_PD, where f is the share of q/C_PD that the difference loses for a charge q on one diode (near zero,
+since sh_diode_cm holds the common mode). The column follows the diode in reset and relaxes to A_col times it after release, with tau_col. The
 bottom plates' opening samples the column on C_R and C_S, the share leaves k_sh (V_S - V_R) plus the
 pedestal on the gates, the gates droop with tau_droop, and the output relaxes to A_sf times them with
 tau_out. Noise (NOISE_E, referred to C_PD) is drawn once a frame at the signal sample, and the pedestal's
@@ -501,7 +510,7 @@ bench (k_sh, A_sf, the dark pedestal, tau_out from the time to 0.1%, and the dro
 It then runs the same frames in Icarus and on the transistor channel (model/frame.sp) and compares them.
 No parameter is taken from that frame.
 
-.. list-table:: Model parameters and agreement (model bench, CI run of commit 8a210b7)
+.. list-table:: Model parameters and agreement (model bench, CI run of commit 8f9e410)
    :header-rows: 1
 
    * - Parameter
@@ -509,55 +518,55 @@ No parameter is taken from that frame.
      - ss_cold
      - ff_hot
    * - Z_loop, tau_loop
-     - 5.06 kOhm, 3.07 ns
-     - 4.99 kOhm, 1.22 ns
-     - 5.93 kOhm, 3.32 ns
+     - 5.05 kOhm, 2.96 ns
+     - 4.99 kOhm, 1.12 ns
+     - 5.93 kOhm, 3.19 ns
    * - Z_clamp, tau_clamp
-     - 1125 Ohm, 0.34 ns
-     - 3647 Ohm, 0.79 ns
-     - 831 Ohm, 0.26 ns
+     - 1125 Ohm, 0.31 ns
+     - 3645 Ohm, 0.73 ns
+     - 831 Ohm, 0.24 ns
    * - A_col, f, tau_col
-     - -8.20, 0.112, 37.1 ns
-     - -7.82, 0.105, 35.1 ns
-     - -8.78, 0.125, 43.1 ns
+     - -8.20, 0.000, 37.3 ns
+     - -7.82, 0.000, 35.3 ns
+     - -8.78, 0.000, 43.6 ns
    * - k_sh, A_sf, tau_out
      - 0.416, 0.878, 3.19 ns
      - 0.421, 0.880, 2.56 ns
      - 0.411, 0.877, 3.95 ns
    * - Pedestal, its sigma, droop time constant
-     - -0.35 mV, 0.90 mV, 7.9 ms
-     - -0.32 mV, 0.81 mV, 36.0 ms
+     - -0.35 mV, 0.86 mV, 7.9 ms
+     - -0.32 mV, 0.73 mV, 36.0 ms
      - -0.39 mV, 1.05 mV, 1.0 ms
    * - NOISE_E
-     - 132.9 e-
-     - 120.2 e-
-     - 144.1 e-
+     - 117.8 e-
+     - 107.4 e-
+     - 126.0 e-
    * - Conversion gain, model against transistors
-     - 2.129 against 2.128 uV/e-
-     - 2.076 against 2.091 uV/e-
-     - 2.217 against 2.182 uV/e-
+     - 2.398 against 2.427 uV/e-
+     - 2.319 against 2.319 uV/e-
+     - 2.535 against 2.550 uV/e-
    * - gain_err_pct (row model_gain, at most 3)
-     - 0.05
-     - 0.73
-     - 1.59
+     - 1.19
+     - 0.01
+     - 0.61
    * - Decay-to-packet ratio at 10 ns, model against transistors
-     - 1.158 against 1.165
-     - 1.135 against 1.137
-     - 1.187 against 1.209
+     - 1.141 against 1.150
+     - 1.120 against 1.131
+     - 1.164 against 1.183
    * - Decay-to-packet ratio at 3 ns, light 22 ns after the laser marker, model
-     - 2.445
-     - 1.665
-     - 2.767
+     - 2.246
+     - 1.567
+     - 2.504
 
 The model's loop is first order with the corner of the AC run, while the clamp hands the diode to the loop
 only 10 ns before release, so at 3 ns its decay ratio is an estimate (the transistor figure was not rerun
-for this release; `make model-short` makes it). The pedestal's spread in the model (0.90 mV at tt) leaves
-out the clamp's release kick, and the pedestal row's 0.97 mV sigma at tt stands. doc/model_records.rst holds the records made
+for this release; `make model-short` makes it). The pedestal's spread in the model (0.86 mV at tt) leaves
+out the clamp's release kick, and the pedestal row's 0.93 mV sigma at tt stands. doc/model_records.rst holds the records made
 on the model (`make records`): 64 packets over +-150 mV, the gain against lifetimes from 1 to 20 ns, and
 10,000 dark frames against the .noise estimate. The model is linear, so its linearity record checks
 sequencing and scaling only.
 
-.. list-table:: Gain of a gated decay against a charge packet by lifetime (model, committed tt parameters, ``make records`` on commit 8a210b7)
+.. list-table:: Gain of a gated decay against a charge packet by lifetime (model, committed tt parameters, ``make records`` on commit 8f9e410)
    :header-rows: 1
 
    * - Lifetime (ns)
@@ -571,15 +580,15 @@ sequencing and scaling only.
      - 15
      - 20
    * - Ratio
-     - 33.4
-     - 7.09
-     - 2.44
-     - 1.46
-     - 1.26
-     - 1.157
-     - 1.124
-     - 1.094
-     - 1.067
+     - 29.2
+     - 6.14
+     - 2.24
+     - 1.40
+     - 1.23
+     - 1.139
+     - 1.110
+     - 1.084
+     - 1.060
 
 The light arrives six lifetimes before release at gate delay 8, but not before the laser marker's clock, so
 from 7 ns up it arrives 1 ns after the marker as in the decay bench. The ratio is the reset loop's frozen
@@ -748,7 +757,7 @@ was reworked (0.521 %FS on commit 88993c6), reads 0.398 %FS, and 0.354 %FS with 
 Limits of this release
 ----------------------
 
-The model is linear and its gain agrees with the transistors within 0.05 to 1.6% over the corners; its
+The model is linear and its gain agrees with the transistors within 0.01 to 1.2% over the corners; its
 pedestal spread leaves out the clamp's release kick. The kit's standard-cell drivers in the channel see up
 to 1.36 V between two terminals during edges at 1.32 V (make stress); the analog cells stay within 1.30 V.
 The pixel's input takes some 144 fF of each 200 fF node for a difference, 55 fF of it the common-mode

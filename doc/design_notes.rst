@@ -588,3 +588,11 @@ Bench order does not set the start order
   would have taken over 30 minutes. Fix: the circuit fault for the model is aimed at the droop bench, and
   .ci/run starts the drawn cells' configurations beside the channel's. The fresh-clone CI of commit a574501
   took 1,313 s.
+
+Fresh-clone CI over its 30-minute aim
+  .ci/run on a fresh clone of commit 8f9e410 took 3,212 s, against 1,408 s for commit 8a210b7 on an
+  earlier day. The 90 pedestal samples took 1,730 s of it at about 125 s each, eight runs at once, and the
+  decay, start-up and model benches start only after them. Run side by side on an otherwise idle machine,
+  one pedestal sample took 100 s with this channel and 113 s with the channel of the commit before, so the
+  added cell does not slow that deck; the rest of the difference was not traced to a cause. Nothing was
+  shortened, since coverage stays, and the time stays over the aim.

@@ -22,8 +22,8 @@ the part it waits for.
      - M1 20/1 um at 15 uA in weak inversion, tails 40/2 um. The pixel's drains join the OTA's folding
        nodes, so the diodes can reset to the column level (0.55 V) and the sources sit 0.17 to 0.30 V up.
      - Bench linearity prints tail_vds_min_mv, tail_margin_mv and m1_vds_min_mv (tails at least 50 mV above
-       4 kT/q at ss_cold at full scale); rows nonlinearity (worst 0.282 %FS) and function_corners (worst
-       0.329 %FS), CI run of commit 8a210b7.
+       4 kT/q at ss_cold at full scale); rows nonlinearity (worst 0.138 %FS) and function_corners (worst
+       0.259 %FS), CI run of commit 8f9e410.
    * - 2
      - OTA noise left out the column current sources: 0.9 mS of noise conductance per column node gives
        277 e- at 105 C.
@@ -33,25 +33,25 @@ the part it waits for.
        tt; the noise is held down by G_m of the pixel (247 uS with 2 kOhm between the sources) and by the
        column's bandwidth (design_notes.rst, three attempts).
      - Bench noise prints each term beside readout_e; make budget sets the estimates of budget/budget.py
-       beside the .noise terms. Rows readout_noise and readout_noise_margin (worst 152.0 e-, at ss_cold, 105 C;
-       132.9 e- at tt), CI run of commit 8a210b7.
+       beside the .noise terms. Rows readout_noise and readout_noise_margin (worst 134.4 e-, at ss_cold, 105 C;
+       117.8 e- at tt), CI run of commit 8f9e410.
    * - 3
      - OTA input pair on the column nodes: unity feedback needs a 280 um pair, 1.8 to 3.4 pF per column,
        and a full-scale frame leaves 9 to 37 %FS in the next.
      - High
      - Capacitive feedback with the inputs reset to V_ICM by XR. Beta is 0.12, not 0.5, and the pair copies
        the pixel's (design_notes.rst, column transimpedance).
-     - Bench decay runs a full-scale frame first; bench stability prints tau_l_ns (2.63 to 3.51 ns over the
-       corners at -40 and 105 C, the most at ff_hot and 105 C, CI run of commit 8a210b7).
+     - Bench decay runs a full-scale frame first; bench stability prints tau_l_ns (2.56 to 3.40 ns over the
+       corners at -40 and 105 C, CI run of commit 8f9e410).
    * - 4
      - Reset loop about as slow as the decay (tau_L 8 to 14 ns), so the frozen diode error differs by gate.
      - High
      - C_R alone before the reset sample and C_S alone after, OTA pair off the column nodes; the clamp
        leaves the loop only the last few uA.
-     - Bench stability prints tau_l_ns: 2.63 to 3.51 ns, within 4.5 ns at every corner since the pixel's
-       G_m rose. Rows function_typical and function_corners are met at every corner (worst 0.329 %FS, CI run
-       of commit 8a210b7), and the crossed decay at ss, 105 C, 1.08 V gives 0.301 %FS (make crossed on
-       commit f023f88).
+     - Bench stability prints tau_l_ns: 2.56 to 3.40 ns, within 4.5 ns at every corner since the pixel's
+       G_m rose. Rows function_typical and function_corners are met at every corner (worst 0.259 %FS, CI run
+       of commit 8f9e410), and the crossed decay at ss, 105 C, 1.08 V gives CROSSED_SS_HOT %FS (make crossed
+       on commit 8f9e410).
    * - 5
      - Reset-sample kicks frozen into the diodes when SR opens 5 to 10 ns before release.
      - Medium
@@ -216,9 +216,9 @@ last column come from the runs named in README.md unless a run is named here.
        rows, so the long decay, start-up and model benches start last; the drawn cells' configurations run
        beside the channel's, and the circuit fault that moves the model is aimed at the 20 s droop bench.
        Coverage is unchanged: 90 pedestal samples, every corner and temperature of each row.
-     - CI time on a fresh clone, stated in README.md (1,408 s on 8 cores for commit 8a210b7, with the model
+     - CI time on a fresh clone, stated in README.md (3,212 s on 8 cores for commit 8f9e410, with the model
        bench at three corners, the sequencer's bench around the model, its OpenROAD flow, the sampler's
-       stress row and the decay at ff, 105 C, 1.08 V).
+       stress row and the decay at ff, 105 C, 1.08 V; 1,408 s for commit 8a210b7 on an earlier day).
    * - 22
      - The sampler's gate-discharge cascode MGC reached 1.36 to 1.65 V of V_DS at turn-off (ff, -40 C, 1.32
        V, input 0.76 to 1.10 V), BB undershot to -0.11 V so that MBB saw 1.43 V, and MGD, MCL and MPK reached

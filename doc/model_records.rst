@@ -4,7 +4,7 @@ Model records
 =============
 
 These records ran on the real-number model (committed parameters of tt, model/tt/sh_model_params.svh, on
-commit 8a210b7), driven by the sequencer in Icarus. The model is linear, so the linearity record checks the
+commit 8f9e410), driven by the sequencer in Icarus. The model is linear, so the linearity record checks the
 sequencing and scaling over 64 points and not the transistors' curvature, which the linearity bench
 measures.
 
@@ -16,12 +16,12 @@ measures.
      - Check
      - Verdict
    * - Linearity, 64 charge packets from -150 to +150 mV held
-     - 0.0000 %FS, full scale 11.286 fC
+     - 0.0000 %FS, full scale 10.020 fC
      - at most 0.5 %FS
      - met
    * - Noise, 10000 dark frames
-     - 131.7 e- rms (0.2811 mV at 2.1343 uV/e-)
-     - the .noise estimate 132.9 e- within 2.1%
+     - 116.8 e- rms (0.2806 mV at 2.4033 uV/e-)
+     - the .noise estimate 117.8 e- within 2.1%
      - met
 
 Gain against lifetime: the decay's gain per electron gated between release and the signal sample,
@@ -39,36 +39,36 @@ than the reset loop holds in its linear range, so those ratios are the model's l
    * - 1
      - 209
      - 2017
-     - 33.4178
+     - 29.2401
    * - 2
      - 203
      - 1009
-     - 7.0941
+     - 6.1378
    * - 3
      - 197
      - 672.4
-     - 2.4369
+     - 2.2390
    * - 5
      - 185
      - 403.4
-     - 1.4555
+     - 1.3999
    * - 7
      - 176
      - 187.7
-     - 1.2604
+     - 1.2301
    * - 10
      - 176
      - 24.7
-     - 1.1570
+     - 1.1394
    * - 12
      - 176
      - 10.75
-     - 1.1239
+     - 1.1102
    * - 15
      - 176
      - 4.488
-     - 1.0941
+     - 1.0838
    * - 20
      - 176
      - 1.757
-     - 1.0671
+     - 1.0598

@@ -37,7 +37,7 @@ saturation.
 
 ## Results
 
-Channel figures are from the fresh-clone CI run of commit 8a210b7 ("CI run" below, `signoff run
+Channel figures are from the fresh-clone CI run of commit 8f9e410 ("CI run" below, `signoff run
 signoff/shutterhold.toml` inside .ci/run, build/signoff/shutterhold/spec/table.md of that run). A view says
 what was simulated. "Schematic, extracted core" is the schematic channel (xschem netlists with junction
 areas and estimated wire loads, kit standard cells as drivers, the Icarus sequencer in the loop) with the
@@ -48,22 +48,22 @@ draws every photocurrent from its node, as an n-well/p-substrate diode does.
 
 | Row | Limit | Worst value | Where | View | Run |
 |---|---|---|---|---|---|
-| readout_noise | at most 250 e- | 152.0 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | CI run |
-| readout_noise_stretch (tt) | at most 150 e- | 132.9 e- (stretch, met) | tt | schematic, extracted core, .noise estimate | CI run |
-| settling (0.1% of 150 mV) | at most 50 ns | 30.6 ns | ss_cold, 105 C | schematic, extracted core | CI run |
-| settling_stretch (0.01%) | at most 50 ns | 38.3 ns (stretch, met) | ff_hot | schematic, extracted core | CI run |
-| nonlinearity (+-150 mV) | at most 0.5 %FS | 0.282 %FS | ss_cold | schematic, extracted core | CI run |
+| readout_noise | at most 250 e- | 134.4 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | CI run |
+| readout_noise_stretch (tt) | at most 150 e- | 117.8 e- (stretch, met) | tt | schematic, extracted core, .noise estimate | CI run |
+| settling (0.1% of 150 mV) | at most 50 ns | 30.5 ns | tt, 105 C | schematic, extracted core | CI run |
+| settling_stretch (0.01%) | at most 50 ns | 38.4 ns (stretch, met) | ff_hot | schematic, extracted core | CI run |
+| nonlinearity (+-150 mV) | at most 0.5 %FS | 0.138 %FS | ss_cold | schematic, extracted core | CI run |
 | droop (2 us, 105 C, fast) | at most 1 mV | 0.300 mV | ff_hot | schematic, extracted core | CI run |
-| pedestal (mean + 3 sigma, 30 samples a corner) | within 6 mV | -3.37 mV (mean -0.09 mV, sigma 1.09 mV) | ff_hot, mismatch | schematic, extracted core | CI run |
+| pedestal (mean + 3 sigma, 30 samples a corner) | within 6 mV | +3.65 mV (mean 0.16 mV, sigma 1.17 mV) | ff_hot, mismatch | schematic, extracted core | CI run |
 | follower_saturation | at least 0 mV | 237.0 mV | ss_cold | schematic | CI run |
-| function_typical | at most 0.5 %FS | 0.270 %FS | tt | schematic, extracted core | CI run |
-| function_corners | at most 0.5 %FS | 0.329 %FS | ff_hot | schematic, extracted core | CI run |
-| ota_phase_margin (integration state: RST off, C_S on the columns) | at least 55 deg | 87.8 deg | ff_hot, -40 C | schematic, extracted core | CI run |
-| cm_phase_margin | at least 55 deg | 90.6 deg | ff_hot, 105 C | schematic, extracted core | CI run |
-| reset_loop_phase_margin | at least 45 deg | 76.1 deg | ff_hot, -40 C | schematic, extracted core | CI run |
+| function_typical | at most 0.5 %FS | 0.138 %FS | tt | schematic, extracted core | CI run |
+| function_corners | at most 0.5 %FS | 0.259 %FS | ff_hot | schematic, extracted core | CI run |
+| ota_phase_margin (integration state: RST off, C_S on the columns) | at least 55 deg | 87.9 deg | ff_hot, -40 C | schematic, extracted core | CI run |
+| cm_phase_margin | at least 55 deg | 90.7 deg | ff_hot, 105 C | schematic, extracted core | CI run |
+| reset_loop_phase_margin | at least 45 deg | 75.6 deg | ff_hot, -40 C | schematic, extracted core | CI run |
 | startup | 1 | 1 at every corner | | schematic, extracted core | CI run |
-| supply_current | at most 1.2 mA | 0.237 mA | tt | schematic, extracted core | CI run |
-| model_gain | at most 3% | 1.59% (0.05 at tt, 0.73 at ss_cold) | ff_hot | model against schematic, extracted core | CI run |
+| supply_current | at most 1.2 mA | 0.243 mA | tt | schematic, extracted core | CI run |
+| model_gain | at most 3% | 1.19% (0.01 at ss_cold, 0.61 at ff_hot) | tt | model against schematic, extracted core | CI run |
 | sequencer_bench | 0 | 0 failed of 29,201 checks | | RTL and model | CI run |
 | sequencer_reset | 0 | 0 unknown outputs after reset | | RTL | CI run |
 | flow_drc, flow_antenna | 0, 0 | 0, 0 | | routed | CI run |
@@ -74,9 +74,10 @@ Rows of the project's own, beyond the specification, in signoff/shutterhold.toml
 
 | Row | Limit | Worst value | Where | View | Run |
 |---|---|---|---|---|---|
-| function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V) | at most 0.5 %FS | 0.398 %FS | ff_hot, 1.08 V | schematic, extracted core | CI run |
-| readout_noise_margin | at most 200 e- | 152.0 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | CI run |
-| pedestal_margin (mean + 3 sigma, 30 samples a corner) | within 4.8 mV | -3.37 mV | ff_hot, mismatch | schematic, extracted core | CI run |
+| function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V) | at most 0.5 %FS | 0.439 %FS | ff_hot, 1.08 V |
+| diode_cm_phase_margin (loop of sh_diode_cm, integration state) | at least 55 deg | 88.5 deg | ff_hot, -40 C | schematic, extracted core | CI run | schematic, extracted core | CI run |
+| readout_noise_margin | at most 200 e- | 134.4 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | CI run |
+| pedestal_margin (mean + 3 sigma, 30 samples a corner) | within 4.8 mV | +3.65 mV | ff_hot, mismatch | schematic, extracted core | CI run |
 | sampler_stress (largest \|V_GS\|, \|V_GD\|, \|V_DS\| of the sampler, input 0.3 to 1.22 V) | at most 1.32 V | 1.299 V | ff_hot, -40 C | extracted sampler | CI run |
 
 The drawn cells have configurations of their own (kind analog), run in the same CI job:
@@ -91,15 +92,16 @@ follower row), follower_sink_swapped (the follower sinks drawn with W and L swap
 follower gain and settling, caught by the droop row), reset_sample_near_release (the sequencer's Icarus
 bench) and cds_plate_open (LVS of sh_cds).
 
-Other figures of the CI run, with their views, are in doc/datasheet.rst: the conversion gain (2.128 uV/e- at
-tt for a charge packet after release, 2.091 to 2.182 over the corners, schematic with the extracted core),
-full scale (150 mV, about 70,500 e-), the decay's gain against a packet's (1.165 at tt at 10 ns, as the reset
+Other figures of the CI run, with their views, are in doc/datasheet.rst: the conversion gain (2.427 uV/e- at
+tt for a charge packet after release, 2.319 to 2.550 over the corners, schematic with the extracted core),
+full scale (150 mV, about 61,800 e-), the decay's gain against a packet's (1.150 at tt at 10 ns, as the reset
 loop holds part of the early decay on the diode at release), and the model's parameters at each corner. The
 crossed corners are in doc/crossed_corners.rst (`make crossed` on commit f023f88, outside CI, 99 runs):
 every row is met at every crossing, ff with wcs passives and ss with bcs passives at 105 C and 1.08 V
-included. `make stress` (once, outside CI, commit e628ea9) lists every device of the channel over a
-full-scale frame at ff, -40 C, 1.32 V: no device of the project's cells exceeds 1.30 V, and 42 devices of
-the kit's standard-cell drivers reach 1.33 to 1.36 V during edges (doc/design_notes.rst).
+included. `make stress` (once, outside CI, commit 8f9e410) lists every device of the channel over a
+full-scale frame at ff, -40 C, 1.32 V: no device of the project's cells exceeds 1.30 V (sh_diode_cm 1.12 V at
+most), and 42 devices of the kit's standard-cell drivers reach 1.33 to 1.36 V during edges
+(doc/design_notes.rst).
 
 ![A gated frame at tt](doc/frame_tt.png)
 
@@ -119,10 +121,12 @@ OpenROAD with its flow scripts, KLayout and `signoff` installed):
 signals, the gain ratio to a charge packet). `.ci/run` is the CI job: it installs what a fresh machine
 lacks, builds everything, runs `make test`, then `signoff run` on each configuration in signoff/, and prints
 signoff/pending. The drawn cells' configurations run beside the channel's. On this machine (8 cores) the whole
-of .ci/run took 1,408 s (23.5 minutes) on a fresh clone of commit 8a210b7 with an empty HOME and exited 0:
-`make test` passed (112 script tests, the reset test's 34,472 checks and the bench around the model's 29,201,
+of .ci/run took 3,212 s (53.5 minutes) on a fresh clone of commit 8f9e410 with an empty HOME and exited 0:
+`make test` passed (114 script tests, the reset test's 34,472 checks and the bench around the model's 29,201,
 none failed), and all three configurations printed SIGNOFF PASS with every fault caught. Its figures are
-those of the results table. The commits after it change documents, plots and a bench comment only.
+those of the results table. The 90 pedestal samples took 1,730 s of it, at about 125 s each with eight
+runs at once; one sample alone took 100 s here, and 113 s with the channel of the commit before (the same
+deck, run side by side). The commits after it change documents, plots and generated records only.
 
 `signoff` is a tool this project needs: it judges every row of the specification from the project's own
 benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
