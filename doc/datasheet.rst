@@ -647,7 +647,7 @@ Crossed corners
 ---------------
 
 `make crossed` runs the block benches and the channel's benches at crossings of the corners, outside CI
-(doc/crossed_corners.rst has every figure). The table gives the main figures of the run on commit f023f88
+(doc/crossed_corners.rst has every figure). The table gives the main figures of the run on commit 8f9e410
 (99 runs, none failed, no row missed), schematic with the extracted core; the sampler's stress is its
 block deck on the extracted cell.
 
@@ -659,100 +659,100 @@ block deck on the extracted cell.
      - Nonlinearity (%FS)
      - Noise (e-)
      - Settling 0.1% (ns)
-     - Margins OTA (integration state) / CM / reset (deg)
+     - Margins OTA (integration state) / CM / reset / diodes' CM (deg)
      - Sink margin (mV)
      - Sampler stress (V)
    * - ss, 105 C, 1.08 V
-     - 0.301
-     - 0.289
-     - 152
-     - 30.6
-     - 90.0 / 91.2 / 81.9
+     - 0.200
+     - 0.140
+     - 134
+     - 30.4
+     - 90.0 / 91.2 / 81.8 / 92.6
      - 220
      - 1.26
    * - ff, -40 C, 1.32 V
-     - 0.355
-     - 0.285
-     - 113
+     - 0.227
+     - 0.074
+     - 99.7
      - 21.1
-     - 87.8 / 90.7 / 76.1
+     - 87.9 / 90.7 / 75.6 / 88.5
      - 313
      - 1.30
    * - ff, 105 C, 1.08 V
-     - 0.398
-     - 0.273
-     - 143
-     - 30.4
-     - 89.0 / 91.0 / 77.7
+     - 0.439
+     - 0.327
+     - 124
+     - 30.5
+     - 89.0 / 91.0 / 77.4 / 92.8
      - 292
      - 1.24
    * - sf, -40 C, 1.08 V
-     - 0.258
-     - 0.220
-     - 118
+     - 0.094
+     - 0.054
+     - 105
      - 21.9
-     - 88.9 / 91.4 / 77.1
+     - 89.0 / 91.5 / 77.2 / 89.8
      - 255
      - 1.27
    * - sf, 105 C, 1.08 V
-     - 0.340
-     - 0.289
-     - 151
-     - 30.8
-     - 89.7 / 90.8 / 80.6
+     - 0.227
+     - 0.151
+     - 132
+     - 31.0
+     - 89.8 / 90.8 / 80.5 / 92.6
      - 239
      - 1.25
    * - fs, -40 C, 1.08 V
-     - 0.306
-     - 0.219
-     - 115
-     - 20.9
-     - 88.5 / 91.7 / 77.7
+     - 0.176
+     - 0.074
+     - 102
+     - 21.0
+     - 88.6 / 91.7 / 77.5 / 89.8
      - 291
      - 1.27
    * - fs, 105 C, 1.08 V
-     - 0.338
-     - 0.247
-     - 146
+     - 0.321
+     - 0.159
+     - 128
      - 30.1
-     - 89.3 / 91.0 / 79.7
+     - 89.3 / 91.0 / 79.5 / 92.7
      - 275
      - 1.25
    * - ss MOS, bcs passives, -40 C, 1.08 V
-     - 0.245
-     - 0.291
-     - 121
-     - 21.9
-     - 89.2 / 92.5 / 74.2
+     - 0.100
+     - 0.130
+     - 108
+     - 21.8
+     - 89.2 / 92.5 / 74.4 / 90.8
      - 237
      - 1.28
    * - ss MOS, bcs passives, 105 C, 1.08 V
-     - 0.335
-     - 0.345
-     - 154
-     - 31.3
-     - 89.9 / 91.5 / 79.3
+     - 0.288
+     - 0.249
+     - 136
+     - 31.4
+     - 90.0 / 91.6 / 79.2 / 93.9
      - 220
      - 1.26
    * - ff MOS, wcs passives, 105 C, 1.32 V
-     - 0.322
-     - 0.214
-     - 143
-     - 29.4
-     - 88.6 / 90.4 / 79.7
+     - 0.208
+     - 0.066
+     - 126
+     - 29.5
+     - 88.6 / 90.4 / 79.5 / 90.4
      - 298
      - 1.29
    * - ff MOS, wcs passives, 105 C, 1.08 V
-     - 0.354
-     - 0.228
-     - 142
+     - 0.290
+     - 0.130
+     - 124
      - 29.6
-     - 89.0 / 90.7 / 80.1
+     - 89.1 / 90.7 / 80.0 / 91.5
      - 292
      - 1.24
 
-Every crossing meets every row. The decay at ff, 105 C, 1.08 V, which missed before the column's biasing
-was reworked (0.521 %FS on commit 88993c6), reads 0.398 %FS, and 0.354 %FS with wcs passives.
+Every crossing meets every row. The decay at ff, 105 C, 1.08 V reads 0.439 %FS, the least margin of any
+crossing, where gate 8 reads 169 mV, above the 150 mV full scale.
 
 Limits of this release
 ----------------------

@@ -50,7 +50,7 @@ the part it waits for.
        leaves the loop only the last few uA.
      - Bench stability prints tau_l_ns: 2.56 to 3.40 ns, within 4.5 ns at every corner since the pixel's
        G_m rose. Rows function_typical and function_corners are met at every corner (worst 0.259 %FS, CI run
-       of commit 8f9e410), and the crossed decay at ss, 105 C, 1.08 V gives CROSSED_SS_HOT %FS (make crossed
+       of commit 8f9e410), and the crossed decay at ss, 105 C, 1.08 V gives 0.200 %FS (make crossed
        on commit 8f9e410).
    * - 5
      - Reset-sample kicks frozen into the diodes when SR opens 5 to 10 ns before release.
@@ -155,8 +155,8 @@ last column come from the runs named in README.md unless a run is named here.
        cascodes 40/0.5 um, bottom cascodes and fold sinks widened. Pixel and OTA tails at L = 4 um. Later
        (row 23) both cascode biases came from V_DSAT replicas in place of rppd drops, and the CMFB was
        made to hold the column common mode.
-     - make crossed on commit f023f88 (doc/crossed_corners.rst): 99 runs, every row met at every
-       crossing, linearity at most 0.345 %FS and the decay at most 0.398 %FS; the linearity bench prints
+     - make crossed on commit 8f9e410 (doc/crossed_corners.rst): 99 runs, every row met at every
+       crossing, linearity at most 0.327 %FS and the decay at most 0.439 %FS; the linearity bench prints
        the column's highest and lowest node.
    * - 15
      - Every light source raised the diode node, while an n-well/p-substrate diode is discharged.

@@ -96,9 +96,9 @@ Other figures of the CI run, with their views, are in doc/datasheet.rst: the con
 tt for a charge packet after release, 2.319 to 2.550 over the corners, schematic with the extracted core),
 full scale (150 mV, about 61,800 e-), the decay's gain against a packet's (1.150 at tt at 10 ns, as the reset
 loop holds part of the early decay on the diode at release), and the model's parameters at each corner. The
-crossed corners are in doc/crossed_corners.rst (`make crossed` on commit f023f88, outside CI, 99 runs):
+crossed corners are in doc/crossed_corners.rst (`make crossed` on commit 8f9e410, outside CI, 99 runs):
 every row is met at every crossing, ff with wcs passives and ss with bcs passives at 105 C and 1.08 V
-included. `make stress` (once, outside CI, commit 8f9e410) lists every device of the channel over a
+included; the least margin is the decay at ff, 105 C, 1.08 V (0.439 %FS). `make stress` (once, outside CI, commit 8f9e410) lists every device of the channel over a
 full-scale frame at ff, -40 C, 1.32 V: no device of the project's cells exceeds 1.30 V (sh_diode_cm 1.12 V at
 most), and 42 devices of the kit's standard-cell drivers reach 1.33 to 1.36 V during edges
 (doc/design_notes.rst).
