@@ -328,14 +328,14 @@ Characteristics
      - 1.299 V (ff_hot, -40 C); own limit 1.32
      - stress bench, edges of both directions, -40 and 105 C; extracted sampler; the CI run
 
-The decay rows hold with the benches' photodiode model (benches/lib/photodiode.spice): a drift current
-of 46 uA peak falling with a 10 ns lifetime out of PDA, and out of each node a common-mode diffusion tail
-of half the drift charge (230 fC) with a 9 ns diffusion constant, that is the drift convolved with
-exp(-t/9 ns)/9 ns, of which 8.3% (19 fC a node) arrives after the gate-8 release. A tail of the same
-charge falling with 50 ns from the laser fails. sh_diode_cm makes up some 165 mV of common mode, and such
-a tail brings about 0.5 V after the gate-8 release, so in a probe copy of the decay bench at tt (schematic
-with the extracted core, the channel of commit 8f9e410) gate 8 read 14 mV where the diffusion tail gives 159 mV, and the
-tracking error was 23 %FS.
+The decay rows hold with the benches' photodiode model (benches/lib/photodiode.spice): a drift current of 46
+uA peak falling with a 10 ns lifetime out of PDA, and out of each node a common-mode diffusion tail of half
+the drift charge (230 fC) with a 9 ns diffusion constant, that is the drift convolved with exp(-t/9 ns)/9
+ns, of which 8.3% (19 fC a node) arrives after the gate-8 release. A tail of the same charge falling with 50
+ns from the laser fails. sh_diode_cm makes up some 165 mV of common mode, and such a tail brings about 0.5 V
+after the gate-8 release, so in a probe copy of the decay bench at tt (schematic with the extracted core,
+the channel of commit 8f9e410) gate 8 read 14 mV where the diffusion tail gives 159 mV, and the tracking
+error was 23 %FS.
 
 The pedestal's sigma comes mostly from the column's own CDS difference, which follows the column
 difference at the reset sample, since the clamp wipes the loop's offset after the reset sample and the

@@ -126,7 +126,9 @@ of .ci/run took 3,212 s (53.5 minutes) on a fresh clone of commit 8f9e410 with a
 none failed), and all three configurations printed SIGNOFF PASS with every fault caught. Its figures are
 those of the results table. The 90 pedestal samples took 1,730 s of it, at about 125 s each with eight
 runs at once; one sample alone took 100 s here, and 113 s with the channel of the commit before (the same
-deck, run side by side). The commits after it change documents, plots and generated records only.
+deck, run side by side). A second fresh-clone run, of commit aa8b8b5 (documents, records, plots and
+schematic texts after it, with the same netlists), exited 0 in 3,321 s with the same results table. The
+commit after it changes this paragraph only.
 
 `signoff` is a tool this project needs: it judges every row of the specification from the project's own
 benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
