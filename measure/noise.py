@@ -41,8 +41,11 @@ STATE_FIGURES = {
 COLUMN_CM_LIMIT_MV = 150
 # a closed sampler's gate sits about 0.9 VDD above its input; a helper on a missing node leaves it near 0
 BOOST_LEAST = 0.6
-# the column's charge gain is 30 to 40 mV/fC; a frozen state that lost its loop reads far outside this
+# the column's charge gain is 35 to 45 mV/fC; a frozen state that lost its loop reads far outside this
 COLUMN_GAIN_BAND = (15.0, 70.0)
+# sh_diode_cm holds the diodes' common mode, so PDA - PDB keeps nearly all of q/c_pd for a charge on PDA;
+# with the drive lost, PDB follows about 11% of the step
+FOLLOW_LIMIT = 0.05
 
 TOTAL_LINE = re.compile(r"^\s*onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$")
 
@@ -113,6 +116,9 @@ def check_operating_point(values):
         (boost,) = figures.need(values, name)
         if boost < BOOST_LEAST:
             raise figures.MissingFigure(f"{name} = {boost:g} of VDD: the closed samplers' gates are not boosted")
+    (follow,) = figures.need(values, "pdb_follow")
+    if abs(follow) > FOLLOW_LIMIT:
+        raise figures.MissingFigure(f"pdb_follow = {follow:g}: the diodes' common mode is not held")
     (gain,) = figures.need(values, "col_mv_per_fc")
     if not COLUMN_GAIN_BAND[0] <= gain <= COLUMN_GAIN_BAND[1]:
         raise figures.MissingFigure(f"col_mv_per_fc = {gain:g}: not the column's gain, the frozen state is wrong")

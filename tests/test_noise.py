@@ -114,8 +114,9 @@ def test_missing_gain_fails(tmp_path):
     ("run.log", "k_sh = 4.0000000000e-01", "k_sh = 5.0000000000e-01", "k_sh"),
     ("run.log", "boost_integrate = 9.0000000000e-01", "boost_integrate = 1.0000000000e-02", "not boosted"),
     ("run.log", "col_mv_per_fc = 3.1207545372e+01", "col_mv_per_fc = 3.1207545372e+02", "frozen state"),
+    ("run.log", "pdb_follow = 0.0000000000e+00", "pdb_follow = 1.1000000000e-01", "not held"),
 ], ids=["sources_miss_the_total", "table_without_a_total", "columns_off_their_common_mode", "share_gain_of_one_half",
-        "sampler_gates_not_boosted", "column_gain_far_off"])
+        "sampler_gates_not_boosted", "column_gain_far_off", "diodes_common_mode_not_held"])
 def test_inconsistent_input_fails(tmp_path, table, old, new, message):
     folder = edited_copy(tmp_path, table, old, new)
     with pytest.raises(figures.MissingFigure, match=message):
