@@ -576,6 +576,17 @@ Node capacitance taken on the difference
   41.0 mV/fC) and every noise term fell 11 to 12% in electrons. The full scale in electrons fell by the same
   share, so the dynamic range did not move.
 
+Bench faults met while adding the cell
+  Four bench faults, each seen as a failed or absurd run at tt. The noise deck first read pdb_follow as
+  1.0, since it scaled by the voltage of a B-source that holds c_node, and an AC analysis sees that node
+  at zero; it now takes c_node from the operating point. Its integrate state then stopped at -40 C with
+  the drive's helper at a fixed 0.1 V, where the cell's output NMOS leaves saturation; the helper now sits
+  50 mV above MNB's gate, as in a dark frame. The stability deck read its OTA margins from the plot of the
+  last AC run, which the two new runs moved, and printed no figure; it now names that plot. The model
+  bench's spread deck still placed sh_pixel_gm with its old ports and ngspice stopped; the fixture now
+  holds the drive at its reset level. The noise post script also fails now where pdb_follow exceeds
+  0.05, which is what a lost drive reads.
+
 CI time
 -------
 
