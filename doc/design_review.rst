@@ -244,6 +244,48 @@ last column come from the runs named in README.md unless a run is named here.
      - Row function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V, limit 0.5 %FS) in CI; make crossed adds ff
        with wcs passives and ss with bcs passives at 105 C and 1.08 V (doc/crossed_corners.rst).
 
+Third reading, of the converter's plan
+--------------------------------------
+
+Findings 24 to 28 were worked by hand on part 2 of the plan, the column converter and the digital-CDS
+mode, before any of it was built. Neither is built yet, so no test covers them, and each stands in
+signoff/pending with the part it waits for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 24
+     - Digital CDS as planned adds the two samples and doubles the offsets.
+     - High
+     - A crossed pair of share switches on C_R, planned; not built.
+     - None yet; digital_cds_mode in signoff/pending.
+   * - 25
+     - The converter's zero code folds, and the calibration cannot measure R as planned.
+     - High
+     - Signed offset and latency, three-conversion calibration rounds, planned; not built.
+     - None yet; column_converter in signoff/pending.
+   * - 26
+     - The coarse stop does not fit the fine window.
+     - High
+     - A wideband coarse path and a 128-count fine counter, planned; not built.
+     - None yet; column_converter in signoff/pending.
+   * - 27
+     - Back-to-back analog-CDS frames at the floors are shorter than a conversion.
+     - Medium
+     - The logic takes a start only when the conversion under way ends first, planned; not built.
+     - None yet; column_converter and digital_cds_mode in signoff/pending.
+   * - 28
+     - The converter's chain benches would push CI far past 30 minutes.
+     - Medium
+     - A CI budget for each bench and statistics on block decks, planned; not built.
+     - None yet; column_converter in signoff/pending.
+
 Reports on the signed-off channel
 ---------------------------------
 
