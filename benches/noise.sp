@@ -231,7 +231,9 @@ print gm_pix gm_tail gm_ota gm_fold_n gm_fold_p gm_src gm_cmfb gm_sf
 
 * gain to the C_S plates per charge into PDA, which refers the noise, and per volt of PDA - PDB for
 * the budget's hand formulas. pdb_follow is the share of q/c_pd that PDA - PDB loses for a charge q into
-* PDA; sh_diode_cm holds the common mode, so PDB moves against PDA and the share is near zero.
+* PDA, which the model takes; with c_pd taken for a difference it is zero by construction. pdb_ratio is
+* PDB's move per PDA's for that charge: near -1 where sh_diode_cm holds the common mode, and the
+* coupling's small positive share where PDCM stands still.
 alter @ipd[acmag]=1
 alter @ipdn[acmag]=1
 ac lin 1 200k 200k
@@ -244,7 +246,8 @@ let col_mv_per_fc = real(1e-12*mag(v(xch.st) - v(xch.sb))*2*pi*frequency)
 let a_col = real(mag(v(xch.st) - v(xch.sb))/mag(v(pda) - v(pdb)))
 let a_col_real = real((v(xch.st) - v(xch.sb))/(v(pda) - v(pdb)))
 let pdb_follow = real(1 + $c_want*2*pi*frequency*imag(v(pda) - v(pdb)))
-print col_mv_per_fc a_col a_col_real pdb_follow
+let pdb_ratio = real(v(pdb)/v(pda))
+print col_mv_per_fc a_col a_col_real pdb_follow pdb_ratio
 
 * the column's corner for a charge into PDA, for the model
 ac dec 20 100k 10g

@@ -584,8 +584,9 @@ Bench faults met while adding the cell
   50 mV above MNB's gate, as in a dark frame. The stability deck read its OTA margins from the plot of the
   last AC run, which the two new runs moved, and printed no figure; it now names that plot. The model
   bench's spread deck still placed sh_pixel_gm with its old ports and ngspice stopped; the fixture now
-  holds the drive at its reset level. The noise post script also fails now where pdb_follow exceeds
-  0.05, which is what a lost drive reads.
+  holds the drive at its reset level. The noise post script fails a run whose pdb_ratio (PDB's move per
+  PDA's for a charge on PDA, integration state) is not below -0.3: it reads -0.70 at tt with the drive
+  working and +0.13 with PDCM held still (tests/cases/noise), while the charge gain moves 0.2%.
 
 CI time
 -------

@@ -312,3 +312,9 @@ Faults reported against the channel after sign-off, each in at most one row.
      - High
      - sh_diode_cm holds the diodes' common mode.
      - Decay bench; row diode_cm_phase_margin.
+   * - R3
+     - The noise post script's check on the diodes' common mode passed with PDCM held still (pdb_follow
+       is zero by construction).
+     - Low
+     - It checks pdb_ratio, below -0.3.
+     - tests/test_noise.py on two real runs at tt.

@@ -43,9 +43,11 @@ COLUMN_CM_LIMIT_MV = 150
 BOOST_LEAST = 0.6
 # the column's charge gain is 35 to 45 mV/fC; a frozen state that lost its loop reads far outside this
 COLUMN_GAIN_BAND = (15.0, 70.0)
-# sh_diode_cm holds the diodes' common mode, so PDA - PDB keeps nearly all of q/c_pd for a charge on PDA;
-# with the drive lost, PDB follows about 11% of the step
-FOLLOW_LIMIT = 0.05
+# while the diodes float, sh_diode_cm holds their common mode, so PDB moves against a charge on PDA
+# (pdb_ratio about -0.7 at tt); where PDCM stands still, as with the drive lost, PDB follows the coupling
+# (about +0.13). The charge gain for a difference moves only 0.2% between the two, so this checks that the
+# frozen integration state has the drive working, as a frame does, and not the gain.
+RATIO_MOST = -0.3
 
 TOTAL_LINE = re.compile(r"^\s*onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$")
 
@@ -116,9 +118,9 @@ def check_operating_point(values):
         (boost,) = figures.need(values, name)
         if boost < BOOST_LEAST:
             raise figures.MissingFigure(f"{name} = {boost:g} of VDD: the closed samplers' gates are not boosted")
-    (follow,) = figures.need(values, "pdb_follow")
-    if abs(follow) > FOLLOW_LIMIT:
-        raise figures.MissingFigure(f"pdb_follow = {follow:g}: the diodes' common mode is not held")
+    (ratio,) = figures.need(values, "pdb_ratio")
+    if not ratio < RATIO_MOST:
+        raise figures.MissingFigure(f"pdb_ratio = {ratio:g}, not below {RATIO_MOST:g}: the diodes' common mode is not held")
     (gain,) = figures.need(values, "col_mv_per_fc")
     if not COLUMN_GAIN_BAND[0] <= gain <= COLUMN_GAIN_BAND[1]:
         raise figures.MissingFigure(f"col_mv_per_fc = {gain:g}: not the column's gain, the frozen state is wrong")

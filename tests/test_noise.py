@@ -114,9 +114,8 @@ def test_missing_gain_fails(tmp_path):
     ("run.log", "k_sh = 4.0000000000e-01", "k_sh = 5.0000000000e-01", "k_sh"),
     ("run.log", "boost_integrate = 9.0000000000e-01", "boost_integrate = 1.0000000000e-02", "not boosted"),
     ("run.log", "col_mv_per_fc = 3.1207545372e+01", "col_mv_per_fc = 3.1207545372e+02", "frozen state"),
-    ("run.log", "pdb_follow = 0.0000000000e+00", "pdb_follow = 1.1000000000e-01", "not held"),
 ], ids=["sources_miss_the_total", "table_without_a_total", "columns_off_their_common_mode", "share_gain_of_one_half",
-        "sampler_gates_not_boosted", "column_gain_far_off", "diodes_common_mode_not_held"])
+        "sampler_gates_not_boosted", "column_gain_far_off"])
 def test_inconsistent_input_fails(tmp_path, table, old, new, message):
     folder = edited_copy(tmp_path, table, old, new)
     with pytest.raises(figures.MissingFigure, match=message):
@@ -127,3 +126,25 @@ def test_source_that_is_not_a_number_fails(tmp_path):
     folder = edited_copy(tmp_path, "noise_integrate.txt", "xsst.xmsw.nsg13_lv_nmos_idid = 1.0000000000e-04", "xsst.xmsw.nsg13_lv_nmos_idid = nan")
     with pytest.raises(figures.MissingFigure, match="xsst"):
         evaluate(folder)
+
+
+# run.logs of the noise deck at tt, 1.2 V, 27 C, written by tests/cases/noise/generate_drive_cases.sh:
+# the project as it stands, and a copy with drive_held.patch, which holds PDCM still in the AC runs
+def real_run(case):
+    return figures.read((CASES / case / "run.log").read_text())
+
+
+def test_working_drive_passes_the_operating_point_checks():
+    noise.check_operating_point(real_run("drive_working"))
+
+
+def test_drive_held_still_fails():
+    values = real_run("drive_held")
+    with pytest.raises(figures.MissingFigure, match="not held"):
+        noise.check_operating_point(values)
+
+
+def test_drive_held_leaves_the_charge_gain():
+    # which is why the check is on the frozen state and not on the noise's gain
+    working, held = real_run("drive_working"), real_run("drive_held")
+    assert held["col_mv_per_fc"] == pytest.approx(working["col_mv_per_fc"], rel=0.01)

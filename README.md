@@ -128,9 +128,8 @@ those of the results table. The 90 pedestal samples took 1,730 s of it, at about
 runs at once; one sample alone took 100 s here, and 113 s with the channel of the commit before (the same
 deck, run side by side). A second fresh-clone run, of commit aa8b8b5 (documents, records, plots and
 schematic texts after it, with the same netlists), exited 0 in 3,321 s with the same results table.
-After it, commit 7a252f6 adds a check to the noise bench's post script (the diodes' common mode held);
-its script tests pass and it gives the same figures on that run's noise folders, but CI was not run again
-on it. The last commit changes this paragraph and the design notes only.
+The noise bench's post script fails a run whose integration state does not hold the diodes' common mode
+(pdb_ratio, PDB's move per PDA's for a charge on PDA, not below -0.3).
 
 `signoff` is a tool this project needs: it judges every row of the specification from the project's own
 benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
