@@ -124,7 +124,7 @@ set num_threads=1
 
 * each diode node totals c_node: the pixel's input capacitance, Miller term and common-mode coupling
 * caps included, is measured in the integrate state and the junction capacitors take the rest. The
-* test current is differential because sh_diode_cm holds the diodes' common mode.
+* test current is differential, so each node's 200 fF is taken for a difference.
 alter @erst[gain]=0
 alter @esrt[gain]=0
 alter @esrb[gain]=0

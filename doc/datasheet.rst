@@ -353,9 +353,9 @@ each beside the matching term of the noise bench's .noise runs. The table below 
 estimates. The hand formulas treat the two CDS samples as independent and open loop and take the column's
 bandwidth from C_R or C_S, C_F in series with C_A, the CMFB sense caps and the cap across the columns, so
 they err high (170.8 e- at ff_hot against 126.0 e- from .noise). They refer every term to the diode on
-200 fF without the share of a step that PDB once followed, so they did not move when sh_diode_cm removed
-that share, while the .noise column fell 11 to 12%. The follower
-term is the one where .noise is higher, since its sinks add to kT/C of the 1 pF load.
+200 fF, so they did not move when the noise deck came to take that 200 fF for a difference (junction 137
+to 56 fF), while the .noise column fell 11 to 12%. The follower term is the one where .noise is higher,
+since its sinks add to kT/C of the 1 pF load.
 
 .. list-table::
    :header-rows: 1
@@ -495,8 +495,9 @@ Model
 model/sh_channel_model.sv is a real-number model of the channel, driven by the sequencer's outputs and by
 the charge drawn from each diode node. While the clamp is on, the diode differential relaxes to -Z_clamp I
 with tau_clamp; in reset it relaxes to -Z_loop I with tau_loop; after release it integrates -(1 - f) I /
-C_PD, where f is the share of q/C_PD that the difference loses for a charge q on one diode (near zero,
-since sh_diode_cm holds the common mode). The column follows the diode in reset and relaxes to A_col times it after release, with tau_col. The
+C_PD, where f is the share of q/C_PD that the difference loses for a charge q on one diode (zero,
+since C_PD is taken for a difference). The column follows the diode in reset and relaxes to A_col times it
+after release, with tau_col. The
 bottom plates' opening samples the column on C_R and C_S, the share leaves k_sh (V_S - V_R) plus the
 pedestal on the gates, the gates droop with tau_droop, and the output relaxes to A_sf times them with
 tau_out. Noise (NOISE_E, referred to C_PD) is drawn once a frame at the signal sample, and the pedestal's

@@ -572,9 +572,10 @@ Node capacitance taken on the difference
   The noise deck set the junction from a current into PDA alone, with PDB floating. With the common mode
   held, PDB moves against PDA and that figure no longer describes the node, so the deck now takes the
   pixel's input from a differential current: 144 fF at tt, of which 55 fF are the coupling caps, leaving
-  56 fF of junction. PDB no longer follows 11% of a step on PDA, so the charge gain rose 12% (A_q 36.4 to
-  41.0 mV/fC) and every noise term fell 11 to 12% in electrons. The full scale in electrons fell by the same
-  share, so the dynamic range did not move.
+  56 fF of junction. The difference takes q/C_PD for a charge on either diode whether the drive works or
+  not, so the charge gain rose 12% (A_q 36.4 to 41.0 mV/fC) and every noise term fell 11 to 12% in electrons
+  because the junction fell from 137 to 56 fF. sh_diode_cm itself leaves the gain for a difference
+  unchanged. The full scale in electrons fell by the same share, so the dynamic range did not move.
 
 Bench faults met while adding the cell
   Four bench faults, each seen as a failed or absurd run at tt. The noise deck first read pdb_follow as

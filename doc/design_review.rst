@@ -318,3 +318,9 @@ Faults reported against the channel after sign-off, each in at most one row.
      - Low
      - It checks pdb_ratio, below -0.3.
      - tests/test_noise.py on two real runs at tt.
+   * - R4
+     - The documents credited the 12% rise in charge gain to sh_diode_cm; the junction's fall (137 to 56 fF)
+       made it. A README row was spliced.
+     - Low
+     - Cause and table corrected.
+     - Noise bench at tt, drive working and held.

@@ -74,8 +74,8 @@ Rows of the project's own, beyond the specification, in signoff/shutterhold.toml
 
 | Row | Limit | Worst value | Where | View | Run |
 |---|---|---|---|---|---|
-| function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V) | at most 0.5 %FS | 0.439 %FS | ff_hot, 1.08 V |
-| diode_cm_phase_margin (loop of sh_diode_cm, integration state) | at least 55 deg | 88.5 deg | ff_hot, -40 C | schematic, extracted core | CI run | schematic, extracted core | CI run |
+| function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V) | at most 0.5 %FS | 0.439 %FS | ff_hot, 1.08 V | schematic, extracted core | CI run |
+| diode_cm_phase_margin (loop of sh_diode_cm, integration state) | at least 55 deg | 88.5 deg | ff_hot, -40 C | schematic, extracted core | CI run |
 | readout_noise_margin | at most 200 e- | 134.4 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | CI run |
 | pedestal_margin (mean + 3 sigma, 30 samples a corner) | within 4.8 mV | +3.65 mV | ff_hot, mismatch | schematic, extracted core | CI run |
 | sampler_stress (largest \|V_GS\|, \|V_GD\|, \|V_DS\| of the sampler, input 0.3 to 1.22 V) | at most 1.32 V | 1.299 V | ff_hot, -40 C | extracted sampler | CI run |
@@ -120,16 +120,14 @@ OpenROAD with its flow scripts, KLayout and `signoff` installed):
 `make frame` prints the decay bench's figures (track_err_pct, the gain per electron, the three gates'
 signals, the gain ratio to a charge packet). `.ci/run` is the CI job: it installs what a fresh machine
 lacks, builds everything, runs `make test`, then `signoff run` on each configuration in signoff/, and prints
-signoff/pending. The drawn cells' configurations run beside the channel's. On this machine (8 cores) the whole
-of .ci/run took 3,212 s (53.5 minutes) on a fresh clone of commit 8f9e410 with an empty HOME and exited 0:
-`make test` passed (114 script tests, the reset test's 34,472 checks and the bench around the model's 29,201,
-none failed), and all three configurations printed SIGNOFF PASS with every fault caught. Its figures are
-those of the results table. The 90 pedestal samples took 1,730 s of it, at about 125 s each with eight
-runs at once; one sample alone took 100 s here, and 113 s with the channel of the commit before (the same
-deck, run side by side). A second fresh-clone run, of commit aa8b8b5 (documents, records, plots and
-schematic texts after it, with the same netlists), exited 0 in 3,321 s with the same results table.
-The noise bench's post script fails a run whose integration state does not hold the diodes' common mode
-(pdb_ratio, PDB's move per PDA's for a charge on PDA, not below -0.3).
+signoff/pending. The drawn cells' configurations run beside the channel's. The results table comes from
+the fresh-clone CI run of commit 8f9e410 on this machine (8 cores, empty HOME): it exited 0 in 3,212 s
+(53.5 minutes), `make test` passed (114 script tests, the reset test's 34,472 checks and the bench around
+the model's 29,201, none failed), and all three configurations printed SIGNOFF PASS with every fault
+caught. The 90 pedestal samples took 1,730 s of it, at about 125 s each with eight runs at once. A
+fresh-clone run of commit aa8b8b5 (same netlists) exited 0 in 3,321 s with the same table. CI was not run
+on the commits after aa8b8b5. The noise bench's post script fails a run whose integration state does not
+hold the diodes' common mode (pdb_ratio, PDB's move per PDA's for a charge on PDA, not below -0.3).
 
 `signoff` is a tool this project needs: it judges every row of the specification from the project's own
 benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
