@@ -39,6 +39,7 @@ xpkt5 pda 0 pd_packet t0={tf5 + 225n} q={q_pkt}
 
 .option method=gear reltol=1e-4
 .save v(outp) v(outn) v(xch.rst_d) v(xch.ssb_d) v(pda) v(pdb) v(xch.cola) v(xch.colb) v(xch.gp) v(xch.gn)
+.save v(xch.xpix.sa) v(xch.xpix.sb)
 * every node starts at 0 V with the supply on, a defined state for the switched capacitors
 .tran 0.5n 4800n uic
 
@@ -67,6 +68,11 @@ xpkt5 pda 0 pd_packet t0={tf5 + 225n} q={q_pkt}
 .meas tran tsmp_f3 when v(xch.ssb_d)={vdd/2} fall=1 td={tf3 + 300n}
 .meas tran tsmp_f4 when v(xch.ssb_d)={vdd/2} fall=1 td={tf4 + 300n}
 .meas tran tsmp_f5 when v(xch.ssb_d)={vdd/2} fall=1 td={tf5 + 300n}
+
+* pixel tails from release (k = 43) to signal sample (k = 119) of the full-scale frame, where the
+* diffusion tail pulls both diodes down the most
+.meas tran sa_min_f0 min v(xch.xpix.sa) from={tf0 + 215n} to={tf0 + 595n}
+.meas tran sb_min_f0 min v(xch.xpix.sb) from={tf0 + 215n} to={tf0 + 595n}
 
 * the light each frame was given
 .meas tran t0_f0 param='tf0 + 176n'

@@ -4,7 +4,9 @@ The gated charge of frame i is the drift charge that arrives between release and
 Q_i = I_fl tau (exp(-(t_rel - t0)/tau) - exp(-(t_smp - t0)/tau)). The held outputs less the dark frame's
 are fitted as g Q_i through the origin, and the error is the largest residual in percent of 150 mV.
 The charge that the reset loop holds at release adds a term proportional to Q_i for a single exponential,
-so it moves g (the ratio to a charge packet shows it) and not the residual.
+so it moves g (the ratio to a charge packet shows it) and not the residual. The pixel's headroom in the
+full-scale frame is reported as the least V_DS of its tails from release to the signal sample, against a
+V_DSAT of 4 kT/q (weak inversion).
 """
 
 import argparse
@@ -16,6 +18,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import figures  # noqa: E402
 
 ELECTRON = 1.602176634e-19
+BOLTZMANN_OVER_Q = 8.617333262e-5
 FULL_SCALE = 0.150
 GATED_FRAMES = (2, 3, 4)
 
@@ -56,11 +59,19 @@ def track(values):
     }
 
 
+def headroom(values, temp_c):
+    tails = figures.need(values, "sa_min_f0", "sb_min_f0")
+    vdsat = 4 * BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    return {"tail_vds_min_mv": 1e3 * min(tails), "tail_margin_mv": 1e3 * (min(tails) - vdsat)}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("log", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log"))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
     args = parser.parse_args()
-    result = track(figures.differential(figures.read(figures.log_text(args.log))))
+    values = figures.differential(figures.read(figures.log_text(args.log)))
+    result = {**track(values), **headroom(values, args.temp)}
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

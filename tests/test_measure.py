@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from measure import decay, figures  # noqa: E402
+from measure import decay, figures, overrange  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "decay"
 ELECTRON = 1.602176634e-19
@@ -149,3 +149,45 @@ def test_a_short_row_fails():
 def test_unknown_supply_fails():
     done = subprocess.run([sys.executable, str(ROOT / "measure" / "settle.py"), str(SETTLE / "exponential.txt")], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0 and "supply" in done.stderr
+
+
+def test_tail_headroom_takes_the_lower_tail_against_four_kt_over_q():
+    # at -40 C, 4 kT/q is 80.37 mV; the lower tail, 120 mV, sets the margin
+    result = decay.headroom({"sa_min_f0": 0.150, "sb_min_f0": 0.120}, -40.0)
+    assert result["tail_vds_min_mv"] == pytest.approx(120.0)
+    assert result["tail_margin_mv"] == pytest.approx(120.0 - 4e3 * 8.617333262e-5 * 233.15, rel=1e-9)
+
+
+def test_tail_headroom_without_a_tail_fails():
+    with pytest.raises(figures.MissingFigure, match="sb_min_f0"):
+        decay.headroom({"sa_min_f0": 0.150}, 27.0)
+
+
+def overrange_values(gain=-2e-6 / ELECTRON, overload=0.30, after=0.15):
+    # an exact 8 ns decay on a dark level of 0.1 mV, released 40, 50 and 60 ns after the shot
+    values = {"i_short_a": 132e-6, "tau_short_s": 8e-9, "out_f0": 1e-4}
+    for frame, t_rel in zip((1, 2, 3), (40e-9, 50e-9, 60e-9)):
+        charge = decay.gated_charge(132e-6, 8e-9, 0.0, t_rel, t_rel + 380e-9)
+        values.update({f"t0_f{frame}": 0.0, f"trel_f{frame}": t_rel, f"tsmp_f{frame}": t_rel + 380e-9,
+                       f"out_f{frame}": 1e-4 + gain * charge})
+    values.update({"out_f4": 1e-4 + 0.15, "out_f5": 1e-4 + overload, "out_f6": 1e-4 + after})
+    return values
+
+
+def test_overrange_exact_decay_and_clipped_overload():
+    result = overrange.overrange(overrange_values())
+    assert result["short_track_err_pct"] < 1e-6
+    assert result["overload_ratio"] == pytest.approx(2.0)
+    assert result["after_overload_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_overrange_folded_overload_and_lost_frame_after_it():
+    # an overload that reads 31 mV, and a full-scale frame after it 3 mV low
+    result = overrange.overrange(overrange_values(overload=0.031, after=0.147))
+    assert result["overload_ratio"] == pytest.approx(0.031 / 0.15)
+    assert result["after_overload_pct"] == pytest.approx(-2.0)
+
+
+def test_overrange_without_a_full_scale_frame_fails():
+    with pytest.raises(figures.MissingFigure, match="not a full-scale frame"):
+        overrange.overrange(overrange_values() | {"out_f4": 1e-4 + 0.01})
