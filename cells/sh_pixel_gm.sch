@@ -17,8 +17,8 @@ C {devices/iopin.sym} 0 130 1 0 {name=p10 lab=VBN}
 C {devices/iopin.sym} 0 240 1 0 {name=p11 lab=VSS}
 C {devices/iopin.sym} 0 -20 3 0 {name=p12 lab=SM}
 C {devices/iopin.sym} -1000 150 0 1 {name=p13 lab=X}
-C {sg13g2_pr/cap_cmim.sym} -900 150 0 0 {name=CCA model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 900 150 0 0 {name=CCB model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -900 150 0 0 {name=CCA model=cap_cmim w=7.6u l=7.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 150 0 0 {name=CCB model=cap_cmim w=7.6u l=7.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -900 120 0 0 {name=l60 sig_type=std_logic lab=PDA}
 C {devices/lab_pin.sym} -900 180 0 0 {name=l61 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 900 120 0 0 {name=l62 sig_type=std_logic lab=PDB}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 780 390 0 0 {name=l64 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 780 450 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 390 0 0 {name=l66 sig_type=std_logic lab=SM}
 C {devices/lab_pin.sym} 900 450 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {55 fF, so 0.6 V on X lifts both diodes by 165 mV} -1060 200 0 0 0.16 0.16 {}
+T {88 fF, so 0.6 V on X lifts both diodes by 265 mV} -1060 200 0 0 0.16 0.16 {}
 T {as CCA} 920 200 0 0 0.16 0.16 {}
 T {common-mode lines to sh_diode_cm, about 1 mm} 760 480 0 0 0.16 0.16 {}
 C {cells/sh_nmos.sym} -200 -100 0 0 {name=M1A l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.6p ad=3.4p ps=11.8u pd=1.36u}

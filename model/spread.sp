@@ -5,7 +5,7 @@ model spread: the pixel's release kick and the follower's offset, in mismatched 
 * (xk1 ... of kick_fixture, xf1 ... of follower_fixture) and their measures, since a deck has no loop.
 
 .param vdd=1.2 vcm_ota=0.55 vcm_cds=0.92 ibias=10u
-.param c_node=200f c_in_pix=144f
+.param c_node=200f c_in_pix=176f
 
 vdd vdd 0 {vdd}
 vcol col 0 {vcm_ota}

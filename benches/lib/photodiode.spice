@@ -6,7 +6,7 @@
 * capacitance, which the noise bench measures for a differential current at the integrate operating point
 * (c_in_ff), Miller term and common-mode coupling caps included
 
-.param c_in_pix = 144f
+.param c_in_pix = 176f
 .param c_node = 200f
 
 * junction capacitors
