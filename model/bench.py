@@ -78,7 +78,8 @@ def start(folder, deck, extra_lines=(), mismatch=False):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(compose(deck, list(extra_lines), mismatch))
     log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # line-buffered, or a note on stderr lands inside a printed figure
+    return subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(process, folder):
