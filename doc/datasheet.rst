@@ -13,7 +13,7 @@ Every figure below carries its view and its run. "Schematic, extracted core" is 
 sequencer in the loop) with the extracted layouts of sh_cds and sh_bootswitch inside it. "Extracted" is a
 drawn cell alone, in its own configuration. "Model" is the real-number model (model/sh_channel_model.sv)
 with parameters from block runs at the same corner. Unless another run is named, figures come from
-the fresh-clone CI run of commit 8f9e410 ("the CI run" below): `signoff run` of signoff/shutterhold.toml,
+the fresh-clone CI run of commit b3b3e3b ("the CI run" below): `signoff run` of signoff/shutterhold.toml,
 signoff/sh_cds.toml and signoff/sh_bootswitch.toml inside .ci/run.
 
 Design
@@ -44,11 +44,11 @@ then discharges its gate, so that no device sees more than 1.32 V between two te
 While the diodes float, the photocurrent's slow common-mode diffusion tail and half of each signal
 discharge both of them, by some 0.15 V after a bright gate-8 release, which would take the pixel tails out
 of saturation. sh_diode_cm holds their common mode: it compares the midpoint of the pixel's degeneration
-with that of the OTA input pair's and lifts both diodes through 55 fF caps until the two agree, so that
+with that of the OTA input pair's and lifts both diodes through 88 fF caps until the two agree, so that
 at the signal sample the pixel pair runs at the OTA pair's operating point whatever the light. The
 midpoints are virtual grounds for the difference, which the loop leaves alone. In reset its drive rests
-at an NMOS gate voltage near 0.35 V with about 0.6 V of room above it, enough for some 165 mV of common
-mode.
+at an NMOS gate voltage of 0.18 to 0.37 V and can rise to about 0.9 V at 1.08 V, which takes up some
+50 fC of common-mode charge a node after release.
 
 .. list-table:: Signal chain at tt, 1.2 V, 27 C
    :header-rows: 1
@@ -59,8 +59,8 @@ mode.
      - View and run
    * - Diode node
      - junction capacitor plus the pixel's input (Miller term and coupling caps included), for a difference
-     - 200 fF, of which 143.1 fF is the pixel's
-     - noise deck's integrate state in the model bench; schematic, extracted core; CI run of commit 8f9e410
+     - 200 fF, of which 175.9 fF is the pixel's
+     - noise deck's integrate state in the model bench; schematic, extracted core; the CI run
    * - Column
      - A_q = A_col (1 - f) / C_PD, f the share of q/C_PD that the difference loses for a charge q on PDA
      - A_col -8.20 V/V, f 0.000, A_q 41.01 mV/fC
@@ -75,7 +75,7 @@ mode.
      - the same block bench
    * - Conversion gain
      - A_q k_sh A_sf q, for a charge packet after release
-     - 2.427 uV/e- (transistors), 2.398 uV/e- (model)
+     - 2.417 uV/e- (transistors), 2.398 uV/e- (model)
      - model bench; schematic with extracted core, and model
 
 Ports
@@ -89,7 +89,7 @@ Ports
      - Contents
    * - sh_pixel_gm
      - PDA PDB DA DB COLA COLB RST CLAMP VCL VBN VSS SM X
-     - M1A/B 20/1 um at 15 uA with RDEG 2 kOhm between the sources in two halves (midpoint SM) and 15 uA tails (80/4 um); reset switches M3A/B (4/0.3 um) to the OTA outputs; clamps M5A/B (diodes, 1/0.3 um) and M6A/B (OTA outputs, 4/0.3 um) to VCL; 55 fF caps CCA/CCB from each diode to X
+     - M1A/B 20/1 um at 15 uA with RDEG 2 kOhm between the sources in two halves (midpoint SM) and 15 uA tails (80/4 um); reset switches M3A/B (4/0.3 um) to the OTA outputs; clamps M5A/B (diodes, 1/0.3 um) and M6A/B (OTA outputs, 4/0.3 um) to VCL; 88 fF caps CCA/CCB from each diode to X
    * - sh_tia
      - COLA COLB FA FB VCMO VICM XR CM1 CM2 VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS TM
      - folded-cascode OTA whose folding nodes FA/FB take the pixel's drains; weak-inversion fold sources M5/M9 (96/1 um) and top cascodes M10 (40/0.5 um); fold sinks M12 (12/0.5 um); input pair copies the pixel's (RDO 2 kOhm in two halves, midpoint TM); C_F 25 fF, C_A 113 fF; 54 fF across the columns; SC-CMFB with 96 fF sense and 45 fF refresh caps
@@ -104,7 +104,7 @@ Ports
      - NMOS followers 30/2 um and sinks 30/4 um at 25 uA
    * - sh_diode_cm
      - SM TM RST VBPM X VDD VSS
-     - symmetrical OTA at 2 uA (PMOS pair 4/1 um, mirrors 2/1 um) that drives X until SM equals TM; MX ties X to the gate of MNB while RST is high
+     - symmetrical OTA at 8 uA (PMOS pair 4/1 um, NMOS mirrors 2/1 um, PMOS output mirror 6/1 um) that drives X until SM equals TM; MX ties X to the gate of MNB while RST is high
    * - sh_bias
      - IBIAS VCMO VBNPIX VBPS VBP VBPC VBNC VBNT VBNCM VDD VSS VBPM
      - mirrors from the bench's 10 uA, cascode biases from V_DSAT replicas (MPR, MNR), and the replica column that sets the CMFB reference, decoupled by 0.5 pF
@@ -249,31 +249,31 @@ Characteristics
      - .noise estimate of frozen frame states at tt, ss_cold and ff_hot, each at -40 and 105 C; schematic,
        extracted core; the CI run
    * - Conversion gain, charge packet after release
-     - 2.427 uV/e-
-     - 2.319 (ss_cold) to 2.550 (ff_hot)
+     - 2.417 uV/e-
+     - 2.272 (ss_cold) to 2.581 (ff_hot)
      - model bench's transistor frame; schematic, extracted core; the CI run
    * - Full scale
-     - +-150 mV differential, 61,800 e- (9.9 fC)
+     - +-150 mV differential, 62,100 e- (9.9 fC)
      -
      - from the conversion gain
    * - Gain of a gated 10 ns decay against a charge packet
-     - 1.150
-     - 1.131 (ss_cold) to 1.183 (ff_hot)
+     - 1.152
+     - 1.135 (ss_cold) to 1.181 (ff_hot)
      - model bench's transistor frame, gate delay 8, with the decay bench's diffusion tail; the reset
        loop's frozen term, the same for every gate of a single exponential; schematic, extracted core; the
        CI run
    * - Tracking of a gated decay at gate delays 8, 10, 12, after dark subtraction and a fitted gain
-     - 0.14 %FS
-     - 0.26 %FS (ff_hot); 0.44 %FS at ff, 105 C, 1.08 V; limit 0.5
+     - 0.10 %FS
+     - 0.26 %FS (ff_hot); 0.43 %FS at ff, 105 C, 1.08 V; limit 0.5
      - decay bench, full-scale frame first, gate 8 reading 148 to 172 mV; diffusion tail of 230 fC a node
        with a 9 ns diffusion constant (below); schematic, extracted core; the CI run
    * - Nonlinearity over exactly +-150 mV held
-     - 0.07 %FS
+     - 0.06 %FS
      - 0.14 %FS (ss_cold); limit 0.5
      - linearity bench, ten packets scaled per corner; schematic, extracted core; the CI run
    * - Held output settling, 0.1% of a 150 mV step
-     - 21.2 ns at -40 C, 30.5 ns at 105 C
-     - 30.5 ns (tt at 105 C); limit 50
+     - 21.2 ns at -40 C, 30.4 ns at 105 C
+     - 30.5 ns (ss_cold at 105 C); limit 50
      - settle bench, timed from the SH input's 50% point; schematic, extracted core; the CI run
    * - Held output settling, 0.01% of 150 mV
      -
@@ -288,8 +288,8 @@ Characteristics
      - 0.30 mV (ff_hot, 105 C); limit 1
      - droop bench; schematic, extracted core; the CI run
    * - CDS pedestal at the output, follower offset included, untrimmed
-     - mean 0.04 mV, sigma 0.93 mV
-     - mean + 3 sigma 3.65 mV (ff_hot, mean 0.16, sigma 1.17); limit 6, own limit 4.8
+     - mean 0.04 mV, sigma 0.92 mV
+     - mean + 3 sigma 3.57 mV (ff_hot, mean 0.15, sigma 1.14); limit 6, own limit 4.8
      - pedestal bench, 30 mismatch samples at each of tt, ss_cold, ff_hot; schematic, extracted core; the
        CI run
    * - Follower sink V_DS - V_DSAT over the swing
@@ -297,20 +297,36 @@ Characteristics
      - 237 mV (ss_cold); limit 0
      - follower bench, gates 0.72 to 0.97 V; schematic; the CI run
    * - Supply current
-     - 0.243 mA
+     - 0.256 mA
      -
      - power bench, two frames with light; schematic, extracted core; limit 1.2 mA; the CI run
    * - Phase margins: OTA in the integration state, its common mode, the reset loop
      -
-     - 87.9, 90.7, 75.6 deg; limits 55, 55, 45
+     - 87.9, 90.9, 75.6 deg; limits 55, 55, 45
      - stability bench with the hold load, at -40 and 105 C; schematic, extracted core; the CI run. The
        OTA's margin is its loop broken at its inputs with RST off and C_S on the columns; the reset
        states (RST on, C_R the hold load) have no OTA figure of their own.
    * - Phase margin of the diodes' common-mode loop (sh_diode_cm), integration state
      -
-     - 88.5 deg (ff_hot, -40 C), crossover 6.0 to 11.1 MHz; own limit 55
+     - 76.7 deg (ff_hot, -40 C), crossover 19 to 32 MHz; own limit 55
      - stability bench, loop between the diodes' common mode and PDCM, at -40 and 105 C; schematic,
        extracted core; the CI run
+   * - Least V_DS of the pixel's tails over 4 kT/q, release to signal sample of the full-scale decay frame
+     - 53.9 mV
+     - 16.5 mV (ss_cold); own limit 0
+     - decay bench; schematic, extracted core; the CI run
+   * - Tracking of an 8 ns decay at full scale, gate delays 8, 10, 12
+     -
+     - 0.45 %FS (ff, 105 C, 1.08 V), 0.06 %FS at ss_cold; own limit 0.5
+     - overrange bench, 132 uA drift peak; schematic, extracted core; the CI run
+   * - Four times the full-scale light against the full-scale frame
+     -
+     - 0.15 (ss_cold), 0.91 at ff, 105 C, 1.08 V; own limit 1, not met
+     - overrange bench; schematic, extracted core; the CI run; in signoff/pending
+   * - Full-scale frame after four times the light, against one after a lit frame
+     -
+     - -1.05 %FS (ff, 105 C, 1.08 V), -0.22 %FS at ss_cold; own limit 0.5, not met
+     - overrange bench; schematic, extracted core; the CI run; in signoff/pending
    * - Start-up from a supply ramp, every capacitor discharged
      - started
      - started at every corner
@@ -332,10 +348,11 @@ The decay rows hold with the benches' photodiode model (benches/lib/photodiode.s
 uA peak falling with a 10 ns lifetime out of PDA, and out of each node a common-mode diffusion tail of half
 the drift charge (230 fC) with a 9 ns diffusion constant, that is the drift convolved with exp(-t/9 ns)/9
 ns, of which 8.3% (19 fC a node) arrives after the gate-8 release. A tail of the same charge falling with 50
-ns from the laser fails. sh_diode_cm makes up some 165 mV of common mode, and such a tail brings about 0.5 V
-after the gate-8 release, so in a probe copy of the decay bench at tt (schematic with the extracted core,
-the channel of commit 8f9e410) gate 8 read 14 mV where the diffusion tail gives 159 mV, and the tracking
-error was 23 %FS.
+ns from the laser brings some 100 fC a node after the gate-8 release, twice what sh_diode_cm takes up, and
+fails. In a probe copy of the decay bench at tt on the channel of commit 8f9e410 (55 fF coupling caps)
+gate 8 read 14 mV where the diffusion tail gives 159 mV, a tracking error of 23 %FS; that probe was not run
+on the present channel. The overrange bench (benches/overrange.sp) runs an 8 ns decay at full scale, which
+brings 33 fC a node after release, four times the decay bench's light, and the full-scale frame after it.
 
 The pedestal's sigma comes mostly from the column's own CDS difference, which follows the column
 difference at the reset sample, since the clamp wipes the loop's offset after the reset sample and the
@@ -347,15 +364,16 @@ Noise budget
 
 budget/budget.py sums the thermal and kT/C terms by hand formula at each corner's operating point (A 0.18-um
 CMOS Array Sensor for Integrated Time-Resolved Fluorescence Detection, Section IV, Eq. 11 to 18) and sets
-each beside the matching term of the noise bench's .noise runs. The table below was written by
-``make budget`` (mk/budget.mk) from the noise bench at the three corners, each at its own temperature (27,
--40 and 105 C), on the schematic channel with the extracted core, on commit 8f9e410; both columns are
-estimates. The hand formulas treat the two CDS samples as independent and open loop and take the column's
-bandwidth from C_R or C_S, C_F in series with C_A, the CMFB sense caps and the cap across the columns, so
-they err high (170.8 e- at ff_hot against 126.0 e- from .noise). They refer every term to the diode on
-200 fF, so they did not move when the noise deck came to take that 200 fF for a difference (junction 137
-to 56 fF), while the .noise column fell 11 to 12%. The follower term is the one where .noise is higher,
-since its sinks add to kT/C of the 1 pF load.
+each beside the matching term of the noise bench's .noise runs. The table below was written by ``make
+budget`` (mk/budget.mk) from the noise bench at the three corners, each at its own temperature (27, -40 and
+105 C), on the schematic channel with the extracted core, on commit 8f9e410, before the coupling caps grew
+to 88 fF and the drive's tail to 8 uA (not run again; the CI run reads 117.8 e- at tt and 134.4 e- at the
+worst corner, as that commit's did); both columns are estimates. The hand formulas treat the two CDS samples
+as independent and open loop and take the column's bandwidth from C_R or C_S, C_F in series with C_A, the
+CMFB sense caps and the cap across the columns, so they err high (170.8 e- at ff_hot against 126.0 e- from
+.noise). They refer every term to the diode on 200 fF, so they did not move when the noise deck came to take
+that 200 fF for a difference (junction 137 to 56 fF), while the .noise column fell 11 to 12%. The follower
+term is the one where .noise is higher, since its sinks add to kT/C of the 1 pF load.
 
 .. list-table::
    :header-rows: 1
@@ -511,7 +529,7 @@ bench (k_sh, A_sf, the dark pedestal, tau_out from the time to 0.1%, and the dro
 It then runs the same frames in Icarus and on the transistor channel (model/frame.sp) and compares them.
 No parameter is taken from that frame.
 
-.. list-table:: Model parameters and agreement (model bench, CI run of commit 8f9e410)
+.. list-table:: Model parameters and agreement (model bench, the CI run)
    :header-rows: 1
 
    * - Parameter
@@ -524,7 +542,7 @@ No parameter is taken from that frame.
      - 5.93 kOhm, 3.19 ns
    * - Z_clamp, tau_clamp
      - 1125 Ohm, 0.31 ns
-     - 3645 Ohm, 0.73 ns
+     - 3646 Ohm, 0.73 ns
      - 831 Ohm, 0.24 ns
    * - A_col, f, tau_col
      - -8.20, 0.000, 37.3 ns
@@ -537,32 +555,32 @@ No parameter is taken from that frame.
    * - Pedestal, its sigma, droop time constant
      - -0.35 mV, 0.86 mV, 7.9 ms
      - -0.32 mV, 0.73 mV, 36.0 ms
-     - -0.39 mV, 1.05 mV, 1.0 ms
+     - -0.39 mV, 1.06 mV, 1.0 ms
    * - NOISE_E
      - 117.8 e-
      - 107.4 e-
      - 126.0 e-
    * - Conversion gain, model against transistors
-     - 2.398 against 2.427 uV/e-
-     - 2.319 against 2.319 uV/e-
-     - 2.535 against 2.550 uV/e-
+     - 2.398 against 2.417 uV/e-
+     - 2.319 against 2.272 uV/e-
+     - 2.535 against 2.581 uV/e-
    * - gain_err_pct (row model_gain, at most 3)
-     - 1.19
-     - 0.01
-     - 0.61
+     - 0.75
+     - 2.08
+     - 1.81
    * - Decay-to-packet ratio at 10 ns, model against transistors
-     - 1.141 against 1.150
-     - 1.120 against 1.131
-     - 1.164 against 1.183
+     - 1.141 against 1.152
+     - 1.120 against 1.135
+     - 1.164 against 1.181
    * - Decay-to-packet ratio at 3 ns, light 22 ns after the laser marker, model
-     - 2.246
+     - 2.247
      - 1.567
      - 2.504
 
 The model's loop is first order with the corner of the AC run, while the clamp hands the diode to the loop
 only 10 ns before release, so at 3 ns its decay ratio is an estimate (the transistor figure was not rerun
 for this release; `make model-short` makes it). The pedestal's spread in the model (0.86 mV at tt) leaves
-out the clamp's release kick, and the pedestal row's 0.93 mV sigma at tt stands. doc/model_records.rst holds the records made
+out the clamp's release kick, and the pedestal row's 0.92 mV sigma at tt stands. doc/model_records.rst holds the records made
 on the model (`make records`): 64 packets over +-150 mV, the gain against lifetimes from 1 to 20 ns, and
 10,000 dark frames against the .noise estimate. The model is linear, so its linearity record checks
 sequencing and scaling only.
@@ -649,7 +667,8 @@ Crossed corners
 
 `make crossed` runs the block benches and the channel's benches at crossings of the corners, outside CI
 (doc/crossed_corners.rst has every figure). The table gives the main figures of the run on commit 8f9e410
-(99 runs, none failed, no row missed), schematic with the extracted core; the sampler's stress is its
+(99 runs, none failed, no row missed), schematic with the extracted core, on the channel before the 88 fF
+coupling caps, the drive's 8 uA tail and the rows added since; it was not run again; the sampler's stress is its
 block deck on the extracted cell.
 
 .. list-table::
@@ -758,11 +777,13 @@ crossing, where gate 8 reads 169 mV, above the 150 mV full scale.
 Limits of this release
 ----------------------
 
-The model is linear and its gain agrees with the transistors within 0.01 to 1.2% over the corners; its
+The model is linear and its gain agrees with the transistors within 0.75 to 2.1% over the corners; its
 pedestal spread leaves out the clamp's release kick. The kit's standard-cell drivers in the channel see up
 to 1.36 V between two terminals during edges at 1.32 V (make stress); the analog cells stay within 1.30 V.
-The pixel's input takes some 144 fF of each 200 fF node for a difference, 55 fF of it the common-mode
-coupling caps, which leaves 56 fF for the junction; a larger diode lowers the conversion gain in
-proportion. A common-mode tail that brings more than some 165 mV after release (one of the same charge
-falling with 50 ns, for example) still takes the pixel tails out of saturation.
+The pixel's input takes some 176 fF of each 200 fF node for a difference, 88 fF of it the common-mode
+coupling caps, which leaves 24 fF for the junction; a larger diode lowers the conversion gain in
+proportion. A common-mode tail that brings more than some 50 fC a node after release (one of the same
+charge falling with 50 ns, for example) still takes the pixel tails out of saturation. Light above about
+twice full scale folds back toward dark, and a full-scale frame after four times full scale reads low at
+ff, 105 C, 1.08 V (rows overload_reads_full_scale and after_overload, in signoff/pending).
 The column converter and the digital-CDS mode are not built yet; signoff/pending lists them.

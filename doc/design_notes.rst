@@ -586,8 +586,42 @@ Bench faults met while adding the cell
   last AC run, which the two new runs moved, and printed no figure; it now names that plot. The model
   bench's spread deck still placed sh_pixel_gm with its old ports and ngspice stopped; the fixture now
   holds the drive at its reset level. The noise post script fails a run whose pdb_ratio (PDB's move per
-  PDA's for a charge on PDA, integration state) is not below -0.3: it reads -0.70 at tt with the drive
-  working and +0.13 with PDCM held still (tests/cases/noise), while the charge gain moves 0.2%.
+  PDA's for a charge on PDA, integration state) is not below -0.3: it reads -0.77 at tt with the drive
+  working and +0.13 with PDCM held still (tests/cases/noise), with the same charge gain.
+
+Review of the common-mode drive
+  The review of sh_diode_cm (design_review.rst, R5 to R9) showed four faults with failing cases. Each got
+  a row first (pixel_tail_headroom in the decay bench, and the overrange bench: an 8 ns decay at full
+  scale, four times the full-scale light, and the full-scale frame after it, at ss_cold and at ff, 105 C,
+  each at 1.08 V), then the repairs below.
+
+Pixel tails under V_DSAT while the drive slews
+  At release of a full-scale frame the diffusion tail draws some 1.5 uA from each diode, and holding both
+  takes 3 uA through the coupling caps plus the current that charges PDCM. The drive's 2 uA tail slewed
+  PDCM at about 10 mV/ns, the pixel sources fell, and at ss_cold one tail sat 9.5 mV under 4 kT/q for some
+  15 ns (decay bench). Fix: MT 8/2 um, 8 uA; the row reads +16.5 mV at ss_cold.
+
+Drive's reach at a short lifetime
+  An 8 ns decay at full scale brings 33 fC of common mode a node after the gate-8 release against 24 fC
+  for 10 ns. Through 55 fF PDCM had to rise some 1.1 V from its reset level, MPO left saturation near
+  0.88 V at 1.08 V, and the gate-8 frame read low: 0.82 %FS at ff, 105 C, 1.08 V. Fix: CCA/CCB 88 fF
+  (7.6 x 7.6 um), so PDCM swings 1.6 times less, and MPD/MPO 6/1 um. The pixel's input rose from 144 to
+  176 fF a node for a difference at tt, which leaves 24 fF of junction in the benches' photodiode model.
+  The row reads 0.45 %FS; the diodes' common-mode loop lost some 12 deg of margin (76.7 deg at ff_hot).
+
+Overload folds back
+  Four times the full-scale light: the excitation (800 fC) and its tail drag the diodes and columns down
+  in reset, the diodes start some 0.2 V low at release, the drive reaches its rail, both pixel halves cut
+  off, and the column keeps no difference. It read 0.0003 of the full-scale frame at ss_cold and 0.070 at
+  ff, 105 C, 1.08 V, and 0.151 and 0.915 after the fix above (attempt 1). A probe that held the drive at
+  its reset level folded at lower light, so the drive is not its cause. Larger coupling caps cannot reach
+  it, since the pixel's input would take the whole 200 fF. Open: an overload flag to the readout, or a
+  path that keeps the pair conducting. The row stands in signoff/pending.
+
+Frame after an overload
+  The overload leaves the column common mode some 45 mV high at the next reset sample, and the
+  switched-capacitor CMFB restores it over several frames, so a full-scale frame after it read 1.63 %FS
+  low at ff, 105 C, 1.08 V, and -1.05 %FS after the fix above (attempt 1). Open, in signoff/pending.
 
 CI time
 -------
@@ -608,4 +642,12 @@ Fresh-clone CI over its 30-minute aim
   decay, start-up and model benches start only after them. Run side by side on an otherwise idle machine,
   one pedestal sample took 100 s with this channel and 113 s with the channel of the commit before, so the
   added cell does not slow that deck; the rest of the difference was not traced to a cause. Nothing was
-  shortened, since coverage stays, and the time stays over the aim.
+  shortened, since coverage stays, and the time stays over the aim. The overrange bench added two
+  transients at the end; the fresh-clone runs of commits 3c4be53 and b3b3e3b took 3,149 and 3,005 s.
+
+Model bench's log split by a note
+  The fresh-clone CI of commit 3c4be53 failed the model_gain row at ss_cold with no value. The noise deck's
+  log in the model bench read "a_col = 7.8220168850e+0Note: Starting dynamic gmin stepping": the bench
+  started ngspice with its stdout to a file, block-buffered, while ngspice's notes on stderr went straight
+  in, and a later operating point of the channel with 88 fF caps needs gmin stepping at ss_cold. Fix: the
+  model bench starts ngspice under stdbuf -oL, as signoff does.

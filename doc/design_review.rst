@@ -324,3 +324,56 @@ Faults reported against the channel after sign-off, each in at most one row.
      - Low
      - Cause and table corrected.
      - Noise bench at tt, drive working and held.
+
+Review of the diodes' common-mode drive
+---------------------------------------
+
+sh_diode_cm and its loop were reviewed as a change of the architecture, in three parts worked apart from
+the design notes and this file: headroom and range at the worst corners, stability and start-up with the
+real loads, and the sequences around reset and release. Each part ran copies of the project's benches and
+decks of its own through the whole channel with the sequencer (64 simulations in all) at the three corners
+and at crossings of process, 1.08/1.32 V and -40/105 C. Not run: the pedestal bench, mismatch of the
+drive's own pair, sf/fs transients, and any layout of the change, which is not drawn. The cases that showed
+no fault include the loop's margin at 13 crossings (90.6 to 96.0 deg by injection at MA's gate), start-up
+from ramped supplies, recovery of PDCM and DB after dark, full-scale and overload frames, the longest gate
+delay and window, and coupling caps 3 sigma apart (dark frame 0.45 mV, decay gain 1.75%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R5
+     - Full-scale decay at ss_cold: the drive's 2 uA tail slews PDCM at 10 mV/ns, so one pixel tail sits
+       9.5 mV under 4 kT/q for some 15 ns after release.
+     - Low
+     - Drive tail 8 uA.
+     - Row pixel_tail_headroom (decay bench, every corner).
+   * - R6
+     - An 8 ns decay at full scale at ff, 105 C, 1.08 V: PDCM needs 1.1 V of swing and meets its rail;
+       tracking 0.82 %FS.
+     - Medium
+     - Coupling caps 55 to 88 fF, drive mirror 6/1 um.
+     - Row function_short_lifetime (overrange bench, ss_cold and ff_hot at 1.08 V).
+   * - R7
+     - Four times the full-scale light reads 0.0003 of full scale at ss_cold: the reset loop loses the
+       excitation and both pixel halves cut off. The channel folded without the drive too.
+     - Medium
+     - None yet; R6 raised it to 0.15. An overload flag or a path that keeps the pair conducting is not
+       built.
+     - Row overload_reads_full_scale, in signoff/pending.
+   * - R8
+     - A full-scale frame after an overload reads 1.63 %FS low at ff, 105 C, 1.08 V: the column common
+       mode is still high at the next reset sample.
+     - Medium
+     - None yet; R6 brought it to -1.05 %FS.
+     - Row after_overload, in signoff/pending.
+   * - R9
+     - The drive settles SM 7 to 27 mV above TM: MNOA and MPO work at larger V_DS than MNA and MPD.
+     - Low
+     - None. The offset raises the pixel's sources, where the tails want room, and no row depends on it.
+     - Stability bench; row pixel_tail_headroom.

@@ -44,9 +44,9 @@ BOOST_LEAST = 0.6
 # the column's charge gain is 35 to 45 mV/fC; a frozen state that lost its loop reads far outside this
 COLUMN_GAIN_BAND = (15.0, 70.0)
 # while the diodes float, sh_diode_cm holds their common mode, so PDB moves against a charge on PDA
-# (pdb_ratio about -0.7 at tt); where PDCM stands still, as with the drive lost, PDB follows the coupling
-# (about +0.13). The charge gain for a difference moves only 0.2% between the two, so this checks that the
-# frozen integration state has the drive working, as a frame does, and not the gain.
+# (pdb_ratio about -0.77 at tt); where PDCM stands still, as with the drive lost, PDB follows the coupling
+# (about +0.13). The charge gain for a difference is the same in both, so this checks that the frozen
+# integration state has the drive working, as a frame does, and not the gain.
 RATIO_MOST = -0.3
 
 TOTAL_LINE = re.compile(r"^\s*onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$")

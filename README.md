@@ -37,7 +37,7 @@ saturation.
 
 ## Results
 
-Channel figures are from the fresh-clone CI run of commit 8f9e410 ("CI run" below, `signoff run
+Channel figures are from the fresh-clone CI run of commit b3b3e3b ("CI run" below, `signoff run
 signoff/shutterhold.toml` inside .ci/run, build/signoff/shutterhold/spec/table.md of that run). A view says
 what was simulated. "Schematic, extracted core" is the schematic channel (xschem netlists with junction
 areas and estimated wire loads, kit standard cells as drivers, the Icarus sequencer in the loop) with the
@@ -50,20 +50,20 @@ draws every photocurrent from its node, as an n-well/p-substrate diode does.
 |---|---|---|---|---|---|
 | readout_noise | at most 250 e- | 134.4 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | CI run |
 | readout_noise_stretch (tt) | at most 150 e- | 117.8 e- (stretch, met) | tt | schematic, extracted core, .noise estimate | CI run |
-| settling (0.1% of 150 mV) | at most 50 ns | 30.5 ns | tt, 105 C | schematic, extracted core | CI run |
+| settling (0.1% of 150 mV) | at most 50 ns | 30.5 ns | ss_cold, 105 C | schematic, extracted core | CI run |
 | settling_stretch (0.01%) | at most 50 ns | 38.4 ns (stretch, met) | ff_hot | schematic, extracted core | CI run |
-| nonlinearity (+-150 mV) | at most 0.5 %FS | 0.138 %FS | ss_cold | schematic, extracted core | CI run |
+| nonlinearity (+-150 mV) | at most 0.5 %FS | 0.140 %FS | ss_cold | schematic, extracted core | CI run |
 | droop (2 us, 105 C, fast) | at most 1 mV | 0.300 mV | ff_hot | schematic, extracted core | CI run |
-| pedestal (mean + 3 sigma, 30 samples a corner) | within 6 mV | +3.65 mV (mean 0.16 mV, sigma 1.17 mV) | ff_hot, mismatch | schematic, extracted core | CI run |
+| pedestal (mean + 3 sigma, 30 samples a corner) | within 6 mV | +3.57 mV (mean 0.15 mV, sigma 1.14 mV) | ff_hot, mismatch | schematic, extracted core | CI run |
 | follower_saturation | at least 0 mV | 237.0 mV | ss_cold | schematic | CI run |
-| function_typical | at most 0.5 %FS | 0.138 %FS | tt | schematic, extracted core | CI run |
-| function_corners | at most 0.5 %FS | 0.259 %FS | ff_hot | schematic, extracted core | CI run |
+| function_typical | at most 0.5 %FS | 0.098 %FS | tt | schematic, extracted core | CI run |
+| function_corners | at most 0.5 %FS | 0.262 %FS | ff_hot | schematic, extracted core | CI run |
 | ota_phase_margin (integration state: RST off, C_S on the columns) | at least 55 deg | 87.9 deg | ff_hot, -40 C | schematic, extracted core | CI run |
-| cm_phase_margin | at least 55 deg | 90.7 deg | ff_hot, 105 C | schematic, extracted core | CI run |
+| cm_phase_margin | at least 55 deg | 90.9 deg | tt, 105 C | schematic, extracted core | CI run |
 | reset_loop_phase_margin | at least 45 deg | 75.6 deg | ff_hot, -40 C | schematic, extracted core | CI run |
 | startup | 1 | 1 at every corner | | schematic, extracted core | CI run |
-| supply_current | at most 1.2 mA | 0.243 mA | tt | schematic, extracted core | CI run |
-| model_gain | at most 3% | 1.19% (0.01 at ss_cold, 0.61 at ff_hot) | tt | model against schematic, extracted core | CI run |
+| supply_current | at most 1.2 mA | 0.256 mA | tt | schematic, extracted core | CI run |
+| model_gain | at most 3% | 2.08% (0.75 at tt, 1.81 at ff_hot) | ss_cold | model against schematic, extracted core | CI run |
 | sequencer_bench | 0 | 0 failed of 29,201 checks | | RTL and model | CI run |
 | sequencer_reset | 0 | 0 unknown outputs after reset | | RTL | CI run |
 | flow_drc, flow_antenna | 0, 0 | 0, 0 | | routed | CI run |
@@ -74,10 +74,14 @@ Rows of the project's own, beyond the specification, in signoff/shutterhold.toml
 
 | Row | Limit | Worst value | Where | View | Run |
 |---|---|---|---|---|---|
-| function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V) | at most 0.5 %FS | 0.439 %FS | ff_hot, 1.08 V | schematic, extracted core | CI run |
-| diode_cm_phase_margin (loop of sh_diode_cm, integration state) | at least 55 deg | 88.5 deg | ff_hot, -40 C | schematic, extracted core | CI run |
+| function_ff_hot_low_supply (decay at ff, 105 C, 1.08 V) | at most 0.5 %FS | 0.429 %FS | ff_hot, 1.08 V | schematic, extracted core | CI run |
+| diode_cm_phase_margin (loop of sh_diode_cm, integration state) | at least 55 deg | 76.7 deg | ff_hot, -40 C | schematic, extracted core | CI run |
+| pixel_tail_headroom (least V_DS of the pixel's tails over 4 kT/q, release to sample of the full-scale decay frame) | at least 0 mV | 16.5 mV | ss_cold | schematic, extracted core | CI run |
+| function_short_lifetime (8 ns decay at full scale, gates 8, 10, 12) | at most 0.5 %FS | 0.450 %FS | ff_hot, 1.08 V | schematic, extracted core | CI run |
+| overload_reads_full_scale (four times the light against the full-scale frame) | at least 1 | 0.151, missed (0.915 at ff_hot, 1.08 V) | ss_cold | schematic, extracted core | CI run |
+| after_overload (full-scale frame after an overload against one after a lit frame) | within 0.5 %FS | -1.05 %FS, missed (-0.22 at ss_cold) | ff_hot, 1.08 V | schematic, extracted core | CI run |
 | readout_noise_margin | at most 200 e- | 134.4 e- | ss_cold, 105 C | schematic, extracted core, .noise estimate | CI run |
-| pedestal_margin (mean + 3 sigma, 30 samples a corner) | within 4.8 mV | +3.65 mV | ff_hot, mismatch | schematic, extracted core | CI run |
+| pedestal_margin (mean + 3 sigma, 30 samples a corner) | within 4.8 mV | +3.57 mV | ff_hot, mismatch | schematic, extracted core | CI run |
 | sampler_stress (largest \|V_GS\|, \|V_GD\|, \|V_DS\| of the sampler, input 0.3 to 1.22 V) | at most 1.32 V | 1.299 V | ff_hot, -40 C | extracted sampler | CI run |
 
 The drawn cells have configurations of their own (kind analog), run in the same CI job:
@@ -92,16 +96,20 @@ follower row), follower_sink_swapped (the follower sinks drawn with W and L swap
 follower gain and settling, caught by the droop row), reset_sample_near_release (the sequencer's Icarus
 bench) and cds_plate_open (LVS of sh_cds).
 
-Other figures of the CI run, with their views, are in doc/datasheet.rst: the conversion gain (2.427 uV/e- at
-tt for a charge packet after release, 2.319 to 2.550 over the corners, schematic with the extracted core),
-full scale (150 mV, about 61,800 e-), the decay's gain against a packet's (1.150 at tt at 10 ns, as the reset
+The two missed rows stand in signoff/pending (review of sh_diode_cm, doc/design_review.rst), so the
+channel's configuration ends SIGNOFF OPEN: every row of the specification is met, and these two of the
+project's own are not.
+
+Other figures of the CI run, with their views, are in doc/datasheet.rst: the conversion gain (2.417 uV/e- at
+tt for a charge packet after release, 2.272 to 2.581 over the corners, schematic with the extracted core),
+full scale (150 mV, about 62,100 e-), the decay's gain against a packet's (1.152 at tt at 10 ns, as the reset
 loop holds part of the early decay on the diode at release), and the model's parameters at each corner. The
-crossed corners are in doc/crossed_corners.rst (`make crossed` on commit 8f9e410, outside CI, 99 runs):
-every row is met at every crossing, ff with wcs passives and ss with bcs passives at 105 C and 1.08 V
-included; the least margin is the decay at ff, 105 C, 1.08 V (0.439 %FS). `make stress` (once, outside CI, commit 8f9e410) lists every device of the channel over a
-full-scale frame at ff, -40 C, 1.32 V: no device of the project's cells exceeds 1.30 V (sh_diode_cm 1.12 V at
-most), and 42 devices of the kit's standard-cell drivers reach 1.33 to 1.36 V during edges
-(doc/design_notes.rst).
+crossed corners in doc/crossed_corners.rst come from `make crossed` on commit 8f9e410 (outside CI, 99 runs,
+every row met), the channel before the 88 fF coupling caps, the drive's 8 uA tail and the rows added since;
+they were not run again. `make stress` (once, outside CI, commit 8f9e410, before the same change) lists
+every device of the channel over a full-scale frame at ff, -40 C, 1.32 V: no device of the project's cells
+exceeded 1.30 V (sh_diode_cm 1.12 V at most), and 42 devices of the kit's standard-cell drivers reached
+1.33 to 1.36 V during edges (doc/design_notes.rst).
 
 ![A gated frame at tt](doc/frame_tt.png)
 
@@ -121,13 +129,13 @@ OpenROAD with its flow scripts, KLayout and `signoff` installed):
 signals, the gain ratio to a charge packet). `.ci/run` is the CI job: it installs what a fresh machine
 lacks, builds everything, runs `make test`, then `signoff run` on each configuration in signoff/, and prints
 signoff/pending. The drawn cells' configurations run beside the channel's. The results table comes from
-the fresh-clone CI run of commit 8f9e410 on this machine (8 cores, empty HOME): it exited 0 in 3,212 s
-(53.5 minutes), `make test` passed (114 script tests, the reset test's 34,472 checks and the bench around
-the model's 29,201, none failed), and all three configurations printed SIGNOFF PASS with every fault
-caught. The 90 pedestal samples took 1,730 s of it, at about 125 s each with eight runs at once. A
-fresh-clone run of commit aa8b8b5 (same netlists) exited 0 in 3,321 s with the same table. CI was not run
-on the commits after aa8b8b5. The noise bench's post script fails a run whose integration state does not
-hold the diodes' common mode (pdb_ratio, PDB's move per PDA's for a charge on PDA, not below -0.3).
+the fresh-clone CI run of commit b3b3e3b on this machine (8 cores, empty HOME): it exited 0 in 3,005 s,
+`make test` passed (122 script tests, the reset test's 34,472 checks and the bench around the model's
+29,201, none failed), sh_cds and sh_bootswitch printed SIGNOFF PASS, and the channel SIGNOFF OPEN with
+every locked row met, every fault caught, and the two missed rows of its own that signoff/pending lists.
+CI was not run on the commits after b3b3e3b, which change documents, plots and the committed model
+parameters. The noise bench's post script fails a run whose integration state does not hold the diodes'
+common mode (pdb_ratio, PDB's move per PDA's for a charge on PDA, not below -0.3).
 
 `signoff` is a tool this project needs: it judges every row of the specification from the project's own
 benches (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
