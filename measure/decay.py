@@ -18,7 +18,6 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import figures  # noqa: E402
 
 ELECTRON = 1.602176634e-19
-BOLTZMANN_OVER_Q = 8.617333262e-5
 FULL_SCALE = 0.150
 GATED_FRAMES = (2, 3, 4)
 
@@ -61,7 +60,7 @@ def track(values):
 
 def headroom(values, temp_c):
     tails = figures.need(values, "sa_min_f0", "sb_min_f0")
-    vdsat = 4 * BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    vdsat = figures.weak_inversion_vdsat(temp_c)
     return {"tail_vds_min_mv": 1e3 * min(tails), "tail_margin_mv": 1e3 * (min(tails) - vdsat)}
 
 

@@ -29,6 +29,11 @@ def differential(values):
     return values
 
 
+def weak_inversion_vdsat(temp_c):
+    """V_DSAT of a device in weak inversion, 4 kT/q, in volts."""
+    return 4 * 8.617333262e-5 * (temp_c + 273.15)
+
+
 def need(values, *names):
     missing = [name for name in names if name not in values or not math.isfinite(values[name])]
     if missing:

@@ -15,7 +15,6 @@ from measure import figures  # noqa: E402
 
 FULL_SCALE = 0.150
 FRAMES = range(10)
-BOLTZMANN_OVER_Q = 8.617333262e-5
 
 
 def line_fit(xs, ys):
@@ -41,7 +40,7 @@ def nonlinearity(values, temp_c=27.0):
     pair = figures.need(values, "m1a_vds_min_f1", "m1b_vds_min_f1", "m1a_vds_min_f9", "m1b_vds_min_f9")
     high = figures.need(values, "cola_max_f1", "colb_max_f1", "cola_max_f9", "colb_max_f9")
     low = figures.need(values, "cola_min_f1", "colb_min_f1", "cola_min_f9", "colb_min_f9")
-    vdsat = 4 * BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    vdsat = figures.weak_inversion_vdsat(temp_c)
     result["tail_vds_min_mv"] = 1e3 * min(tails)
     result["tail_margin_mv"] = 1e3 * (min(tails) - vdsat)
     result["m1_vds_min_mv"] = 1e3 * min(pair)
